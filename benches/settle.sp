@@ -1,0 +1,148 @@
+* titrim MDAC residue settling after full-scale steps
+
+.param tp=100n
+
+* supplies, references and bias
+Vsupply vdd 0 {vdd}
+Vrefp_src vrefp_s 0 {vrefp}
+Vrefn_src vrefn_s 0 {vrefn}
+Vcm_src vcm_s 0 {vcm}
+Rrefp vrefp_s vrefp 100
+Rrefn vrefn_s vrefn 100
+Rcm vcm_s vcm 100
+* decoupling of the reference buffer outside the stage
+Crefp vrefp 0 1n
+Crefn vrefn 0 1n
+Ccm vcm 0 1n
+Ibias vdd ibias 20u
+Xdetdiode ibias_det ibias_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* input: -FS, +FS, -FS, +FS, -FS differential, one value per cycle
+Vinp_src vinp_s 0 PWL(0 {vcm-0.3} {1*tp+1n} {vcm-0.3} {1*tp+1.1n} {vcm+0.3} {2*tp+1n} {vcm+0.3} {2*tp+1.1n} {vcm-0.3} {3*tp+1n} {vcm-0.3} {3*tp+1.1n} {vcm+0.3} {4*tp+1n} {vcm+0.3} {4*tp+1.1n} {vcm-0.3})
+Vinn_src vinn_s 0 PWL(0 {vcm+0.3} {1*tp+1n} {vcm+0.3} {1*tp+1.1n} {vcm-0.3} {2*tp+1n} {vcm-0.3} {2*tp+1.1n} {vcm+0.3} {3*tp+1n} {vcm+0.3} {3*tp+1.1n} {vcm-0.3} {4*tp+1n} {vcm-0.3} {4*tp+1.1n} {vcm+0.3})
+Rinp vinp_s vinp 100
+Rinn vinn_s vinn 100
+
+* phases: p1 and p1e high at the start, p1e falls first, p2 high for 45 ns
+Vp1 p1_s 0 PULSE({vdd} 0 50.9n 100p 100p {tp-51n} {tp})
+Vp1n p1n_s 0 PULSE(0 {vdd} 50.9n 100p 100p {tp-51n} {tp})
+Vp1e p1e_s 0 PULSE({vdd} 0 50.2n 100p 100p {tp-50.3n} {tp})
+Vp1en p1en_s 0 PULSE(0 {vdd} 50.2n 100p 100p {tp-50.3n} {tp})
+Vp2 p2_s 0 PULSE(0 {vdd} 53n 100p 100p {tp-55.1n} {tp})
+Vp2n p2n_s 0 PULSE({vdd} 0 53n 100p 100p {tp-55.1n} {tp})
+Rp1 p1_s p1 100
+Rp1n p1n_s p1n 100
+Rp1e p1e_s p1e 100
+Rp1en p1en_s p1en 100
+Rp2 p2_s p2 100
+Rp2n p2n_s p2n 100
+
+* feedback and DAC lines per cycle: D = -1, +1, -1 with s = 0, then D = +1, -1 with s = 1
+Vf1 f1_s 0 PWL(0 0 {0*tp+53n} 0 {0*tp+53.1n} {vdd} {1*tp-2n} {vdd} {1*tp-1.9n} 0 {1*tp+53n} 0 {1*tp+53.1n} {vdd} {2*tp-2n} {vdd} {2*tp-1.9n} 0 {2*tp+53n} 0 {2*tp+53.1n} {vdd} {3*tp-2n} {vdd} {3*tp-1.9n} 0)
+Vf1n f1n_s 0 PWL(0 {vdd} {0*tp+53n} {vdd} {0*tp+53.1n} 0 {1*tp-2n} 0 {1*tp-1.9n} {vdd} {1*tp+53n} {vdd} {1*tp+53.1n} 0 {2*tp-2n} 0 {2*tp-1.9n} {vdd} {2*tp+53n} {vdd} {2*tp+53.1n} 0 {3*tp-2n} 0 {3*tp-1.9n} {vdd})
+Rf1 f1_s f1 100
+Rf1n f1n_s f1n 100
+Vh1 h1_s 0 PWL(0 0 {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0)
+Vh1n h1n_s 0 PWL(0 {vdd} {3*tp+53n} {vdd} {3*tp+53.1n} 0 {4*tp-2n} 0 {4*tp-1.9n} {vdd})
+Rh1 h1_s h1 100
+Rh1n h1n_s h1n 100
+Vl1 l1_s 0 PWL(0 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd} {5*tp-2n} {vdd} {5*tp-1.9n} 0)
+Vl1n l1n_s 0 PWL(0 {vdd} {4*tp+53n} {vdd} {4*tp+53.1n} 0 {5*tp-2n} 0 {5*tp-1.9n} {vdd})
+Rl1 l1_s l1 100
+Rl1n l1n_s l1n 100
+Vz1 z1_s 0 PWL(0 0)
+Vz1n z1n_s 0 PWL(0 {vdd})
+Rz1 z1_s z1 100
+Rz1n z1n_s z1n 100
+Vf2 f2_s 0 PWL(0 0 {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd} {5*tp-2n} {vdd} {5*tp-1.9n} 0)
+Vf2n f2n_s 0 PWL(0 {vdd} {3*tp+53n} {vdd} {3*tp+53.1n} 0 {4*tp-2n} 0 {4*tp-1.9n} {vdd} {4*tp+53n} {vdd} {4*tp+53.1n} 0 {5*tp-2n} 0 {5*tp-1.9n} {vdd})
+Rf2 f2_s f2 100
+Rf2n f2n_s f2n 100
+Vh2 h2_s 0 PWL(0 0 {1*tp+53n} 0 {1*tp+53.1n} {vdd} {2*tp-2n} {vdd} {2*tp-1.9n} 0)
+Vh2n h2n_s 0 PWL(0 {vdd} {1*tp+53n} {vdd} {1*tp+53.1n} 0 {2*tp-2n} 0 {2*tp-1.9n} {vdd})
+Rh2 h2_s h2 100
+Rh2n h2n_s h2n 100
+Vl2 l2_s 0 PWL(0 0 {0*tp+53n} 0 {0*tp+53.1n} {vdd} {1*tp-2n} {vdd} {1*tp-1.9n} 0 {2*tp+53n} 0 {2*tp+53.1n} {vdd} {3*tp-2n} {vdd} {3*tp-1.9n} 0)
+Vl2n l2n_s 0 PWL(0 {vdd} {0*tp+53n} {vdd} {0*tp+53.1n} 0 {1*tp-2n} 0 {1*tp-1.9n} {vdd} {2*tp+53n} {vdd} {2*tp+53.1n} 0 {3*tp-2n} 0 {3*tp-1.9n} {vdd})
+Rl2 l2_s l2 100
+Rl2n l2n_s l2n 100
+Vz2 z2_s 0 PWL(0 0)
+Vz2n z2n_s 0 PWL(0 {vdd})
+Rz2 z2_s z2 100
+Rz2n z2n_s z2n 100
+
+* stage
+Xbootp vinp vsp p1 p1n vdd 0 titrim_bootstrap
+Xbootn vinn vsn p1 p1n vdd 0 titrim_bootstrap
+Xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
++ p1 p1n p1e p1en f1 f1n f2 f2n h1 h1n l1 l1n z1 z1n h2 h2n l2 l2n z2 z2n vdd 0 titrim_mdac
+Xota xn xp voutp voutn vcmfb ibias ibias_det vdd 0 vcmref titrim_ota
+Xcmfb voutp voutn vcm vcmfb p1 p1n p2 p2n vdd 0 vcmref titrim_cmfb
+* Start the CMFB capacitors at their settled charge, so the run need not wait the tens of
+* cycles that the refresh capacitors take from an arbitrary state. 1 Gohm leaves the loop alone within the run.
+Rstart vcmfb vcmref 1e9
+.ic v(voutp)={vcm} v(voutn)={vcm}
+
+* loads: detector input capacitors 600 fF on the sampled nodes, next stage 0.5 pF and
+* detector residue capacitor 0.3 pF on the outputs
+Xdetinp vsp vcm cap_cmim w=19.95u l=19.95u
+Xdetinn vsn vcm cap_cmim w=19.95u l=19.95u
+Xnextp voutp vcm cap_cmim w=18.2u l=18.2u
+Xnextn voutn vcm cap_cmim w=18.2u l=18.2u
+Xdetp voutp vcm cap_cmim w=14.09u l=14.09u
+Xdetn voutn vcm cap_cmim w=14.09u l=14.09u
+* estimated trim bridge load on the summing nodes
+Cbridgep xp 0 50f
+Cbridgen xn 0 50f
+
+.control
+set num_threads=1
+save voutp voutn
+
+* 45 ns amplify phase
+tran 0.1n 500n
+let vres = v(voutp) - v(voutn)
+meas tran res1 find vres at=198n
+set res1 = "$&res1"
+meas tran res2 find vres at=298n
+set res2 = "$&res2"
+meas tran res3 find vres at=398n
+set res3 = "$&res3"
+meas tran res4 find vres at=498n
+set res4 = "$&res4"
+
+* the same cycles with a 195 ns amplify phase give the final values
+alterparam tp=250n
+reset
+tran 0.1n 1250n
+let vres = v(voutp) - v(voutn)
+meas tran fin1 find vres at=498n
+meas tran fin2 find vres at=748n
+meas tran fin3 find vres at=998n
+meas tran fin4 find vres at=1248n
+
+let worst = 0
+let err1 = 100*abs($res1 - fin1)/abs(fin1)
+echo "cycle 1: residue $res1 V, final $&fin1 V"
+if err1 > worst
+  let worst = err1
+end
+let err2 = 100*abs($res2 - fin2)/abs(fin2)
+echo "cycle 2: residue $res2 V, final $&fin2 V"
+if err2 > worst
+  let worst = err2
+end
+let err3 = 100*abs($res3 - fin3)/abs(fin3)
+echo "cycle 3: residue $res3 V, final $&fin3 V"
+if err3 > worst
+  let worst = err3
+end
+let err4 = 100*abs($res4 - fin4)/abs(fin4)
+echo "cycle 4: residue $res4 V, final $&fin4 V"
+if err4 > worst
+  let worst = err4
+end
+let error_pct = worst
+print error_pct
+.endc
+.end

@@ -1,0 +1,199 @@
+// Trim logic of the titrim stage. It sends the PN sequence that swaps the MDAC capacitors and the
+// detector's charge, marks the start of each window, counts the detector's decisions over the window and
+// moves the 7-bit thermometer trim code by one step when the accumulated count passes a threshold.
+// Windows with too little activity (fewer than a quarter of cycles with D != 0) or with any over-range
+// cycle leave the code and the accumulator alone.
+
+`timescale 1ns/1ps
+
+module titrim_ctrl (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic         cal_en,
+    input  logic [1:0]   win_sel,
+    input  logic         load_en,
+    input  logic [6:0]   load_code,
+    input  logic         det_bit,
+    input  logic         d_hi,
+    input  logic         d_lo,
+    input  logic         ovr,
+    output logic         pn,
+    output logic         win_start,
+    output logic [6:0]   trim_code,
+    output logic [126:0] therm
+);
+
+    localparam int CountWidth = 14;
+    localparam int AccWidth = 16;
+
+    // Window length and step threshold
+    // Long windows step only when the count, accumulated over windows, reaches the threshold, because
+    // near the match one window's count is barely above its noise and stepping on every window makes the
+    // settled code wander.
+    logic [11:0] last_cycle;
+    logic [AccWidth-1:0] threshold;
+
+    always_comb begin
+        case (win_sel)
+            2'd0: begin last_cycle = 12'd31;   threshold = 16'd1; end
+            2'd1: begin last_cycle = 12'd127;  threshold = 16'd1; end
+            2'd2: begin last_cycle = 12'd1023; threshold = 16'd2; end
+            default: begin last_cycle = 12'd4095; threshold = 16'd4; end
+        endcase
+    end
+
+    // Cycle counter
+    logic [11:0] cycle;
+    logic [11:0] cycle_next;
+
+    // Loading a code holds the counter at the window start, so the first window after a load is whole.
+    assign cycle_next = (load_en || cycle >= last_cycle) ? 12'd0 : cycle + 12'd1;
+
+    // PN: the first 16 chips of each 32-cycle block come from the LFSR and the next 16 are their
+    // complements, so every block aligned to the window start holds 16 of each. The LFSR advances 16
+    // bits per block and its period of 32767 makes the sequence far longer than the longest window.
+    logic [14:0] lfsr;
+    logic [15:0] half;
+    logic        lfsr_bit;
+
+    assign lfsr_bit = lfsr[14] ^ lfsr[13];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle <= 12'd0;
+            win_start <= 1'b1;
+            lfsr <= 15'h2ad3;
+            half <= 16'd0;
+            pn <= 1'b1;
+        end else begin
+            cycle <= cycle_next;
+            win_start <= (cycle_next == 12'd0);
+            if (!cycle_next[4]) begin
+                lfsr <= {lfsr[13:0], lfsr_bit};
+                half[cycle_next[3:0]] <= lfsr_bit;
+                pn <= lfsr_bit;
+            end else begin
+                pn <= ~half[cycle_next[3:0]];
+            end
+        end
+    end
+
+    // Decision capture
+    // Take det_bit on the falling edge. The detector decides at the very end of p2, just before the
+    // rising edge, and its latch holds the decision through the whole next cycle.
+    logic det_sample;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) det_sample <= 1'b0;
+        else        det_sample <= det_bit;
+    end
+
+    // Index of the previous cycle
+    // At the rising edge that starts cycle k, cycle still holds k-1, and d_hi, d_lo and ovr still hold
+    // cycle k-1's decision. det_sample holds the detector decision of cycle k-2, whose index is cycle_d1.
+    logic [11:0] cycle_d1;
+    logic        valid;
+    logic        valid_d1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle_d1 <= 12'd0;
+            valid <= 1'b0;
+            valid_d1 <= 1'b0;
+        end else begin
+            cycle_d1 <= cycle;
+            valid <= 1'b1;
+            valid_d1 <= valid;
+        end
+    end
+
+    // Activity and over-range guards
+    logic [CountWidth-1:0] active;
+    logic                  over;
+    logic [CountWidth-1:0] active_done;
+    logic                  over_done;
+    logic                  d_nonzero;
+
+    assign d_nonzero = d_hi ^ d_lo;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active <= '0;
+            over <= 1'b0;
+            active_done <= '0;
+            over_done <= 1'b1;
+        end else if (valid) begin
+            if (cycle == 12'd0) begin
+                active <= {{(CountWidth-1){1'b0}}, d_nonzero};
+                over <= ovr;
+            end else begin
+                active <= active + {{(CountWidth-1){1'b0}}, d_nonzero};
+                over <= over | ovr;
+            end
+            if (cycle == last_cycle) begin
+                active_done <= active + {{(CountWidth-1){1'b0}}, d_nonzero};
+                over_done <= over | ovr;
+            end
+        end
+    end
+
+    // Decision count
+    // The first feedback of a window is forced positive, so the count starts at +1 and the window's
+    // N decisions follow as +1 or -1 each.
+    logic signed [CountWidth-1:0] count;
+    logic signed [CountWidth-1:0] count_total;
+    logic signed [CountWidth-1:0] decision;
+    logic                         window_done;
+
+    assign decision = det_sample ? 14'sd1 : -14'sd1;
+    assign window_done = valid_d1 && (cycle_d1 == last_cycle);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+        end else if (valid_d1) begin
+            if (cycle_d1 == 12'd0) count <= 14'sd1 + decision;
+            else                   count <= count + decision;
+        end
+    end
+
+    assign count_total = count + decision;
+
+    // Trim code and accumulator
+    logic signed [AccWidth-1:0] acc;
+    logic signed [AccWidth-1:0] acc_next;
+    logic                       window_used;
+    logic [CountWidth-1:0]      quarter;
+
+    assign quarter = {2'b00, last_cycle + 12'd1} >> 2;
+    assign window_used = window_done && cal_en && !over_done && (active_done >= quarter);
+    assign acc_next = acc + {{(AccWidth-CountWidth){count_total[CountWidth-1]}}, count_total};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_code <= 7'd64;
+            acc <= '0;
+        end else if (load_en) begin
+            trim_code <= load_code;
+            acc <= '0;
+        end else if (!cal_en) begin
+            acc <= '0;
+        end else if (window_used) begin
+            if (acc_next >= $signed(threshold)) begin
+                if (trim_code != 7'd127) trim_code <= trim_code + 7'd1;
+                acc <= '0;
+            end else if (acc_next <= -$signed(threshold)) begin
+                if (trim_code != 7'd0) trim_code <= trim_code - 7'd1;
+                acc <= '0;
+            end else begin
+                acc <= acc_next;
+            end
+        end
+    end
+
+    // Thermometer decode
+    always_comb begin
+        for (int i = 0; i < 127; i++) therm[i] = (i < trim_code);
+    end
+
+endmodule
