@@ -7,9 +7,12 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all rtl stimulus test bench signoff clean
+.PHONY: all setup rtl stimulus test bench signoff clean
 
 all: rtl stimulus
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 rtl: $(COSIM)
 
@@ -18,7 +21,7 @@ $(COSIM): $(RTL) benches/titrim_ctrl_cosim.sv
 	iverilog -g2012 -o $@ benches/titrim_ctrl_cosim.sv $(RTL)
 
 stimulus:
-	$(PYTHON) tests/cases/detector_stimulus.py tests/cases
+	$(PYTHON) tests/cases/detector_stimulus.py --out build/cases
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -15,6 +15,7 @@ rim vim_src vinn 50
 set num_threads=1
 save v(vip_src) v(vim_src) v(xdut.p1e) v(xdut.p2) v(voutp) v(voutn) v(d_hi) v(d_lo) v(ref_p) v(ref_n)
 + v(supply) v(ovr)
+set xtrtol=7
 tran 0.1n 1.02u 0 0.5n
 wrdata whole_run.txt v(vip_src)-v(vim_src) v(xdut.p1e) v(xdut.p2) v(voutp)-v(voutn) v(d_hi) v(d_lo)
 + v(ref_p)-v(ref_n) v(supply)

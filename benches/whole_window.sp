@@ -16,6 +16,7 @@ set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ts_level)
 + i(vsup) i(vrp) i(vrn) i(vcmsrc) i(vbias) v(vdd_src) v(vrp_src) v(vrn_src) v(vcm_src)
 + v(voutp) v(voutn) v(det_bit) v(win_start)
+set xtrtol=7
 tran 0.1n 3.95u 0 0.5n
 
 * trim code after the load and after the window

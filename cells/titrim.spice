@@ -36,7 +36,7 @@ xswap d_hi d_lo pn_buf p2 p2_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l
 
 * MDAC, amplifier and common-mode loop
 xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
-+ p1 p1_n p1e p1e_n p2 p2_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n avdd vss titrim_mdac
++ p1 p1_n p1e p1e_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n avdd vss titrim_mdac
 xota xn xp voutp voutn vcmfb ibias ibias_det avdd vss vcmref titrim_ota
 xcmfb voutp voutn vcm vcmfb p1 p1_n p2 p2_n avdd vss vcmref titrim_cmfb
 

@@ -29,3 +29,128 @@ ngspice rewrote the node ``vdd`` into a new floating node ``{vdd}`` because the 
 ``.param vdd`` and the instance line of the stage (and of each trim array) carries more than about 100 nodes.
 Short instance lines are not affected. ``titrim`` therefore names its supply port ``avdd``, and the
 whole-circuit fixture names its supply and reference nodes ``supply``, ``ref_p``, ``ref_n`` and ``common``.
+
+OTA common-mode feedback had the wrong sign
+-------------------------------------------
+
+The switched-capacitor CMFB cannot invert, and both OTA stages invert, so a CMFB that drives a first-stage
+current source directly closes a positive common-mode loop. The CMFB output now drives an NMOS into a PMOS
+mirror that adds current to the folding nodes, which gives the loop its negative sign.
+
+Common-mode loop read through a hidden inner loop
+-------------------------------------------------
+
+Breaking the common-mode loop at the CMFB output showed a flat 26 dB at 180 degrees. An inner positive
+common-mode path through C1, the input pair and the tail's output conductance was left closed. The
+``cmfb_ac`` bench now breaks the common-mode loop at the OTA outputs (Middlebrook's method), so both paths
+are inside the loop it measures.
+
+AC benches latched at their operating point
+-------------------------------------------
+
+With a unity DC path from output to summing node the operating point settled with the input pair off, and
+resistors above about 1 Tohm lost to gmin. The AC benches now hold the summing-node common mode at vcm
+through 100 Mohm from sources that follow only the output difference, with nodesets at vcm.
+
+OTA mirrors drifted over corners
+--------------------------------
+
+Unequal mirror lengths and drain voltages that followed vdd left the output common mode 30 mV off at the
+corners. All NMOS mirrors are now 2 um long and the PMOS ones 1 um, and the common-mode control device and
+the PMOS reference have cascodes. The output common mode stays within 2.5 mV.
+
+Cascodes in triode at the fast hot corner
+-----------------------------------------
+
+At ff_1v32_85c the first-stage output fell to 0.37 V while the diode-made cascode bias rose, and the NMOS
+cascode left saturation. A replica with a triode device now holds the sink drain near 0.15 to 0.2 V. The
+input cascode bias stack sits on the tail node, which keeps the input pair's drain-source voltage at 0.28
+to 0.31 V at every corner.
+
+Residue started from the previous cycle
+---------------------------------------
+
+With the OTA outputs floating in p1 each amplify phase started from the last residue, a 1.4% settling
+error. Shorting the outputs in p1 pushed the first stage to the rails through the Miller capacitors. The
+OTA now sits in unity feedback to its own summing nodes during p1e, through wide T-switches whose middle
+node goes to vcm when open, so the reset switch does not leak residue into p2. At ss_1v08_0c the switches
+near 0.6 V get only 0.48 V of gate drive, so they are 24 and 48 um wide.
+
+Comparator hysteresis
+---------------------
+
+With SR-latch NAND gates loading the StrongARM outputs directly, the load depended on the last decision,
+and a 1 mV input of alternating sign never flipped the output. Equal inverters now buffer both outputs
+into a NOR latch.
+
+Kickback moved the sub-ADC thresholds
+-------------------------------------
+
+The StrongARM input pair draws about 20 fC at the latch edge, and that charge settled through unequal
+source impedances on the sampling capacitors. The thresholds moved by -20 to +36 mV for the 150 mV
+comparators and about 65 mV for the over-range ones. A small static preamplifier between the sampling
+capacitors and a smaller StrongARM now isolates them, and the nominal offsets are at most 0.73 mV.
+
+Sub-ADC remembered the previous sample
+--------------------------------------
+
+At ss_1v08_85c minimum-size reset switches passed vcm only weakly at 1.08 V, so the previous sample moved
+the threshold by about 4 mV. The vcm reset switches are now 1 um NMOS and 2 um PMOS.
+
+Clock gap too long at the slow hot corner
+-----------------------------------------
+
+The gap from p2 to p1 reached 2.55 ns at ss_1v08_85c, so the third delay cell of that gap is now the
+shorter dlygate4sd1.
+
+Detector integrator OTA gain stuck near 50 dB
+---------------------------------------------
+
+The sg13_lv NMOS has an Early voltage of only 2 to 4 V at 0.25 V of drain voltage, even at 2 um length.
+Regulated NMOS cascodes raised the detector OTA's gain to 65 to 78 dB.
+
+Detector lost charge at each PN change
+--------------------------------------
+
+The PN swap switches overlapped for a moment and shorted the two integrating capacitors' inputs while the
+amplifier drove their outputs, which lost about 5% of the stored charge. p2 switches between the swap and
+the amplifier now leave both ends of the integrating capacitors floating in p1, when PN changes.
+
+Detector integrator did not settle in p2
+----------------------------------------
+
+A residual of about 1 mV at the integrator's virtual ground was lost at every top-plate reset, 4.7 times
+over per cycle. Raising the detector OTA tail from 20 to 80 uA brought the residual to 0.01 mV.
+
+Whole-circuit runs slowed by the co-simulation
+----------------------------------------------
+
+Any XSPICE element (the logic's bridges, the detector bench's file source) makes ngspice cut the
+truncation-error tolerance trtol from 7 to 1, which cost 1.6 times the CPU time in the first two cycles of
+the whole circuit (209 s against 129 s). The whole-circuit and detector decks set ``xtrtol=7``, the value
+every analog-only bench runs with. About 60% of the remaining time is spent in the two trim arrays' 1016
+switch transistors, which the benches keep because they must simulate the product's netlist.
+
+Detector integrator output common mode collapsed at the slow corners
+--------------------------------------------------------------------
+
+In the first detector only 4 of the amplifier's 50 uA were steered by its common-mode control. At
+ss_1v08_0c the fixed sinks outran the branch current, the output common mode fell to 0.34 V in the first
+p2, and the StrongARM could not decide, so +16 steps read as the wrong sign. The controlled sinks now carry
+40% of the current, biased by a replica gated from vcm, and the output common mode stays at 0.57 to 0.77 V.
+The cascode bias, first taken from vrefn, is now made from vdd by a long PMOS diode, because at ss the loads
+sat in triode and at ff the cascodes had 0.1 V left.
+
+Detector input common mode crept up
+-----------------------------------
+
+The residue and DAC capacitors' bottom plates were shorted to each other in p1 but left floating, so they
+carried the previous top-plate swing into the next charge. At ss the integrator input rose by 20 mV over 29
+cycles. These plates are now held at vcm in p1.
+
+Mid-rail switches too weak at the slow cold corner
+--------------------------------------------------
+
+A 1 um transmission gate at 0.6 V measured about 50 kohm at ss_1v08_0c, so the p2 input short left
+integrator jumps of 100 to 140 mV per cycle. The input short is now 8/16 um and the p1 shorts and residue
+switches 2/4 um.

@@ -1,0 +1,209 @@
+* Signal-subtracting incremental delta-sigma polarity detector
+.subckt titrim_detector vsp vsn voutp voutn vrefp vrefn vcm d_hi d_lo pn
++ p1 p1_n p1e p1e_n p2 p2_n dlat dlat_n wrst wrst_n ibias det_bit vdd vss
+
+* Sampling capacitors, 300 fF units; top plates (PLUS) on the summing side
+xcin1p tp binp cap_cmim w=14.1u l=14.1u
+xcin2p tp binp cap_cmim w=14.1u l=14.1u
+xcresp tp bresp cap_cmim w=14.1u l=14.1u
+xcdacp tp bdacp cap_cmim w=14.1u l=14.1u
+xcin1n tn binn cap_cmim w=14.1u l=14.1u
+xcin2n tn binn cap_cmim w=14.1u l=14.1u
+xcresn tn bresn cap_cmim w=14.1u l=14.1u
+xcdacn tn bdacn cap_cmim w=14.1u l=14.1u
+
+* Input capacitors track vs in p1, released by p1e at the top plate. The series
+* resistors bring the tracking lag near that of C1 and C2 (0.9 ns); the wide gates
+* keep the lag that varies with corner and input level small beside them
+xrinp vsp vsr vss rppd w=1u l=1.7u
+* 470 ohm: the lag without it is 0.34 ns at tt and 1.1 ns at ss_1v08_0c; this
+* centres it on 0.9 ns across the corners
+xrinn vsn vsrn vss rppd w=1u l=1.7u
+* as xrinp
+xsinpn vsr p1 binp vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=19.2u ps=25.7u
+* wide: a 1.08 V gate is nearly off at mid-rail at ss, and its lag there must stay small
+xsinpp vsr p1_n binp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=4.64p as=5.8p pd=36.6u ps=42.9u
+* PMOS half of the transmission gate, for the upper part of the 0.3 to 0.9 V range
+xsinnn vsrn p1 binn vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=19.2u ps=25.7u
+* as xsinpn
+xsinnp vsrn p1_n binn vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=4.64p as=5.8p pd=36.6u ps=42.9u
+* as xsinpp
+xsinsn binp p2 binn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u
+* p2 short between the sides gives -2 Vin without a mid-rail reference. Wide: the
+* short settles at 0.6 V, where both halves of a gate are nearly off at ss and 1.08 V
+* (50 kohm for 1 um each at 0 C), and 1 um left the short tens of mV from complete
+xsinsp binp p2_n binn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.2u ps=25.7u
+* PMOS half of the short
+
+* Residue capacitors take vout in p2, shorted and held at vcm in p1
+xsresp_n voutp p2 bresp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* settles with the residue, which swings 0.25 to 0.95 V; twice the minimum for the
+* mid-rail part, no wider, since its charge at the end of p2 follows the residue and
+* does not cancel over PN
+xsresp_p voutp p2_n bresp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half
+xsresn_n voutn p2 bresn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* as xsresp_n
+xsresn_p voutn p2_n bresn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* as xsresp_p
+xsress_n bresp p1 bresn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* p1 short at mid-rail; sized to clear the last residue within p1 at ss
+xsress_p bresp p1_n bresn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half of the short
+xsresc_n bresp p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* takes the shorted plates to vcm: left floating, they carried the last top-plate
+* swing into the next cycle's common-mode charge and walked the integrator input up
+xsresc_p bresp p1_n vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* PMOS half; both halves are weak at 0.6 V and 1.08 V, and 600 fF still settle in p1
+
+* DAC capacitors: at vcm in p1, D*Vref in p2, left floating for D = 0
+xsdacs_n bdacp p1 bdacn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* p1 short at mid-rail, as xsress_n
+xsdacs_p bdacp p1_n bdacn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half of the short
+xsdacc_n bdacp p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* shorted plates to vcm, as for the residue capacitors
+xsdacc_p bdacp p1_n vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* PMOS half
+xsdhi refhi p2_n vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* shared p2 gate to vrefp, 0.9 V passes well through a PMOS
+xsdlo reflo p2 vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* shared p2 gate to vrefn
+xsdpp bdacp d_hi_n refhi vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* D = +1: p side to vrefp
+xsdpn bdacp d_lo reflo vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* D = -1: p side to vrefn
+xsdnp bdacn d_lo_n refhi vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* D = -1: n side to vrefp
+xsdnn bdacn d_hi reflo vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* D = +1: n side to vrefn
+xidhp d_hi_n d_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* minimum inverter
+xidhn d_hi_n d_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* minimum inverter
+xidlp d_lo_n d_lo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* minimum inverter
+xidln d_lo_n d_lo vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* minimum inverter
+
+* Top-plate reset to vrefn, the integrator's input common mode
+xstp tp p1e vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* opens first and sets the sampling instant; wide, since the input current through
+* it while tracking adds its resistance times 600 fF to the sampling lag
+xstn tn p1e vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* as xstp
+
+* Feedback: one flying capacitor charged in p1 to +-(vrefp - vrefn) by the last
+* decision (forced positive during wrst), then put between the top plates in p2
+* through its own PN swap, so its switch charge and any sign asymmetry are
+* PN-modulated like the signal
+xcf fa fb cap_cmim w=2.4u l=2.4u
+* 9 fF: 1.2 V x 9 fF over 300 fF is a 36 mV step at the residue scale
+xfa1 vrefp det_bit fa1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* A to vrefp when neither det_bit nor wrst
+xfa2 fa1 wrst fadrv vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* series PMOS of the NOR-type driver
+xfa3 fadrv det_bit vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* A to vrefn when det_bit
+xfa4 fadrv wrst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* A to vrefn when wrst forces the first feedback positive
+xfb1 fbdrv det_n vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* B to vrefp when det_bit
+xfb2 fbdrv wrst_n vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* B to vrefp when wrst
+xfb3 fbdrv det_n fb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* series NMOS of the NAND-type driver
+xfb4 fb1 wrst_n vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* B to vrefn when neither
+xfta_n fadrv p1 fa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* p1 gate of A; small, only 9 fF to charge
+xfta_p fadrv p1_n fa vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
+xftb_n fbdrv p1 fb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* p1 gate of B
+xftb_p fbdrv p1_n fb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
+xfpa fa p2 fa2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* p2 gate of A, near 0.3 V in p2
+xfpb fb p2 fb2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* p2 gate of B
+xfs1 fa2 pn tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* PN swap of the feedback, static in p2
+xfs2 fb2 pn tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* PN swap
+xfs3 fa2 pn_n tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* PN swap
+xfs4 fb2 pn_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* PN swap
+xipn_p pn_n pn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* minimum inverter
+xipn_n pn_n pn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* minimum inverter
+
+* Integrator: top plates join the amplifier inputs in p2. PN swaps both ends
+* of the integrating capacitors (x, y), which chops the amplifier, its
+* switches and everything switched at its inputs by PN as well
+xsp2p tp p2 ai1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* carries the whole sampled charge; 0.3 V node, so NMOS
+xsp2n tn p2 ai2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* as xsp2p
+xsw1 ai1 pn w1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* input swap, changes only in p1
+xsw2 ai2 pn w2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* input swap
+xsw3 ai1 pn_n w2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* input swap
+xsw4 ai2 pn_n w1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* input swap
+xsx1 w1 p2 x1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* x floats in p1, so an overlap of the swap gates as PN changes cannot share
+* charge between x1 and x2; small, since its charge lands after the swap
+xsx2 w2 p2 x2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* matches xsx1
+xota ai2 ai1 ao1 ao2 ibias vdd vss vcm titrim_det_ota
+xso1n ao1 p2 ao1b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* output p2 gate: y floats in p1 with x, so nothing in p1 reaches the stored charge
+xso1p ao1 p2_n ao1b vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half; output sits near vcm
+xso2n ao2 p2 ao2b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* as xso1n
+xso2p ao2 p2_n ao2b vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* as xso1p
+xsy1n ao1b pn y1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* output swap, in the integrator loop, so sized for low resistance
+xsy1p ao1b pn_n y1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half
+xsy2n ao2b pn y2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* output swap
+xsy2p ao2b pn_n y2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half
+xsy3n ao1b pn_n y2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* output swap
+xsy3p ao1b pn y2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half
+xsy4n ao2b pn_n y1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* output swap
+xsy4p ao2b pn y1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half
+xci1 x1 y1 cap_cmim w=14.1u l=14.1u
+xci2 x2 y2 cap_cmim w=14.1u l=14.1u
+
+* Window reset
+xsrx1 x1 wrst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* summing side to the reset level
+xsrx2 x2 wrst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* summing side to the reset level
+xsry y1 wrst y2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* output side shorted; y floats in p1 near vcm
+
+* Decision at the end of p2; y2 above y1 means a positive running sum
+xcmp y2 y1 det_bit det_n dlat dlat_n vdd vss titrim_comparator
+
+* Estimated wire loads
+cwtp tp vss 20f
+cwtn tn vss 20f
+cwx1 x1 vss 10f
+cwx2 x2 vss 10f
+cwy1 y1 vss 5f
+cwy2 y2 vss 5f
+.ends titrim_detector

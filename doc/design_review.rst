@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of titrim was reviewed twice by reading and hand calculation before the circuits were built.
+This table keeps each finding with its failing case, its severity, what we changed and the check that
+covers it. A check that is not built yet says so, and its item stands in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 10 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Detector offset after the PN swap moves the point where the trim settles
+     - With 4096-cycle windows one trim step is 13.4 uV per cycle, so a 0.1 mV offset after the swap
+       settles the loop 7.5 steps (0.075%) from the match.
+     - Misses trim_residual
+     - Offset after the swap budgeted at 5 uV per cycle. The detector swaps both ends of its integrating
+       capacitors and its feedback capacitor with PN, so the amplifier, its switches and the feedback
+       charge are all chopped.
+     - A detector offset bench (extracted, zero ratio error, every corner and mismatch sample) feeding
+       model_trim. Not built yet (pending ``detector_offset``).
+   * - 2
+     - Subtraction mismatch leaks the signal into the detector
+     - With 100 fF units the mismatch of the 2 Vin and D Vref paths leaves 12.4 mV·cycle rms against a
+       27 mV·cycle signal over 128 cycles.
+     - Misses detector_sign by chance
+     - 300 fF units (600 fF input, 300 fF residue and DAC capacitors per side), carried into the OTA load
+       and power.
+     - detector_sign with four mismatch samples at each corner and sign. Mismatch draws in model_trim are
+       not built yet (pending ``model``).
+   * - 3
+     - Detector and MDAC sample the input at different instants
+     - 100 ps of skew at a 4.9 MHz full-scale input adds 24 to 30 mV·cycle over 128 cycles.
+     - Misses detector_sign at normal input frequencies
+     - The detector's input capacitors sit on the MDAC's sampled node (the bootstrap output) and are
+       released by the same p1e edge.
+     - A near-Nyquist whole-circuit case printing the detector's per-cycle input. Not built yet (pending
+       ``nyquist_case``).
+   * - 4
+     - PN not balanced over short windows, and periodic
+     - A 7-bit LFSR padded to 128 chips has 32-chip imbalances up to 8, which turns a 10 mV offset into
+       80 mV·cycle.
+     - A product mode fails
+     - The first 16 chips of each 32-cycle block come from a 15-bit LFSR and the next 16 are their
+       complements, so every aligned block holds 16 of each and the period is 32 x 32767 cycles.
+     - ctrl_bench checks every aligned block at each win_sel and that PN does not repeat within 4096
+       cycles. The detector case with a 32-cycle window and 10 mV is not built yet (pending
+       ``short_window_case``).
+   * - 5
+     - An input beyond full scale corrupts the trim
+     - A +3 dB echo clips the residue at 1.08 V by 0.4 V, 16 times the feedback step.
+     - Ultrasound overload is routine
+     - Two more comparators flag an input beyond full scale (port ovr), and a window with any flagged
+       cycle leaves the code alone.
+     - ctrl_bench runs over-range and idle windows. The over-range case of the whole circuit and the
+       over-range bursts of model_trim are not built yet (pending ``overrange_case`` and ``model``).
+   * - 6
+     - Noise budget left out the summing-node parasitic and the second stage
+     - kT(C1 + C2 + Cp) gives 78 uV at ff_1v32_85c, and the second stage adds about kT/CL.
+     - Misses noise
+     - Sampling 78 uV, amplify phase at most 62 uV, Cc near 4 pF.
+     - The noise row at every corner. It is missed by the first circuit (see ``signoff/pending``).
+   * - 7
+     - Settling budget assumed one pole, and the static split exceeded 0.05%
+     - At 60 degrees the ringing alone takes 31 ns to reach 0.01%.
+     - Misses settle
+     - Phase margin target 70 degrees, OTA gain target 82 dB.
+     - settle, ota_gain and ota_pm at every corner.
+   * - 8
+     - model_agree with a free-running model passes or fails by chance
+     - One differing decision moves the integrator by two feedback steps.
+     - Locked row cannot be verified
+     - The model's feedback follows the decisions of the extracted run.
+     - model_agree. Not built yet (pending ``model``).
+   * - 9
+     - CPU estimates were low
+     - About 28 s per whole-circuit cycle with about 1,400 transistors.
+     - CI aim missed
+     - Estimates raised, detector samples held at four per corner and sign.
+     - The CI wall time that ``.ci/run`` prints.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 10 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Over-range comparators at exactly full scale stop the trim on a full-scale sine
+     - A threshold 15 mV low trips on about 7% of the samples of a 0.6 V peak sine, so every window is
+       skipped and the starting error stays.
+     - Trim never converges on some chips
+     - The over-range thresholds sit at 625 mV, 25 mV beyond full scale, with an offset sigma budget of
+       6 mV.
+     - comp_offset prints both over-range offsets, held by the rows ovr_offset_hi and ovr_offset_lo.
+       Their offsets in model_trim are not built yet (pending ``model``).
+   * - 2
+     - With S = PN at D = 0 some inputs reverse the trim direction
+     - 30% of cycles at 0.55 V and 70% at 0.10 V give a demodulated mean of +0.055 delta, the opposite sign
+       to the one the logic expects.
+     - Trim runs to the wrong end
+     - S is held at +1 when D = 0 (titrim_swap), so that cycle's error is multiplied by PN in the detector
+       and averages out.
+     - The detector stimulus follows the same rule. A pulsed-input case in model_trim is not built yet
+       (pending ``model``).
+   * - 3
+     - The trim row never sees the detector's mismatch offset after the swap
+     - 100 uV left after the swap settles the loop 7.5 steps from the match while detector_sign still
+       passes.
+     - Misses trim_residual on chips
+     - Measure that offset on the extracted detector with mismatch and give model_trim the worst value.
+     - Not built yet (pending ``detector_offset``).
+   * - 4
+     - Stepping every window makes the settled code wander
+     - Near the match one 4096-cycle window's count is barely one sigma above its noise, yet the code
+       always moves.
+     - Misses trim_residual over time
+     - The logic accumulates the signed count over windows and steps when it reaches 1, 1, 2 or 4 for
+       windows of 32, 128, 1024 or 4096 cycles, then clears it.
+     - ctrl_bench checks the accumulation at each window length. The worst residual over many windows and
+       seeds in model_trim is not built yet (pending ``model``).
+   * - 5
+     - The gain allowed at the swing limits breaks the static gain budget unseen
+     - An OTA with 82 dB at mid-output and 66 dB near 0.3 V per side gives 0.11% gain error at full scale.
+     - Misses DNL
+     - The OTA must keep 80 dB out to 0.3 V per side at every corner.
+     - ota_ac prints the lowest gain over that swing, held by the row ota_gain_swing.
