@@ -2,24 +2,30 @@
 
 .param tp=100n
 
-* supplies, references and bias
-Vsupply vdd 0 {vdd}
-Vrefp_src vrefp_s 0 {vrefp}
-Vrefn_src vrefn_s 0 {vrefn}
-Vcm_src vcm_s 0 {vcm}
-Rrefp vrefp_s vrefp 100
-Rrefn vrefn_s vrefn 100
-Rcm vcm_s vcm 100
+* supplies, references and bias ramp up together, so the run shows the start-up of the bias and the CMFB
+Vsupply vdd 0 PWL(0 0 100n {vdd})
+Vrefp_src vrefp_s 0 PWL(0 0 100n {vrefp})
+Vrefn_src vrefn_s 0 PWL(0 0 100n {vrefn})
+Vcm_src vcm_s 0 PWL(0 0 100n {vcm})
+* 2 ohm as in the whole-circuit fixture; through 100 ohm the 1 nF would still be charging after the ramp
+Rrefp vrefp_s vrefp 2
+Rrefn vrefn_s vrefn 2
+Rcm vcm_s vcm 2
 * decoupling of the reference buffer outside the stage
 Crefp vrefp 0 1n
 Crefn vrefn 0 1n
 Ccm vcm 0 1n
-Ibias vdd ibias 20u
+Ibias vdd_bias ibias 20u
+Vbias vdd_bias 0 PWL(0 0 100n {vdd})
 Xdetdiode ibias_det ibias_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
-* input: -FS, +FS, -FS, +FS, -FS differential, one value per cycle
-Vinp_src vinp_s 0 PWL(0 {vcm-0.3} {1*tp+1n} {vcm-0.3} {1*tp+1.1n} {vcm+0.3} {2*tp+1n} {vcm+0.3} {2*tp+1.1n} {vcm-0.3} {3*tp+1n} {vcm-0.3} {3*tp+1.1n} {vcm+0.3} {4*tp+1n} {vcm+0.3} {4*tp+1.1n} {vcm-0.3})
-Vinn_src vinn_s 0 PWL(0 {vcm+0.3} {1*tp+1n} {vcm+0.3} {1*tp+1.1n} {vcm-0.3} {2*tp+1n} {vcm-0.3} {2*tp+1.1n} {vcm+0.3} {3*tp+1n} {vcm+0.3} {3*tp+1.1n} {vcm-0.3} {4*tp+1n} {vcm-0.3} {4*tp+1.1n} {vcm+0.3})
+* input: 3 start-up cycles at zero, then -FS, +FS, -FS, +FS, -FS differential, one value per cycle
+Vinp_src vinp_s 0 PWL(0 0 100n {vcm} {3*tp+1n} {vcm} {3*tp+1.1n} {vcm-0.3} {4*tp+1n} {vcm-0.3} {4*tp+1.1n} {vcm+0.3}
++ {5*tp+1n} {vcm+0.3} {5*tp+1.1n} {vcm-0.3} {6*tp+1n} {vcm-0.3} {6*tp+1.1n} {vcm+0.3}
++ {7*tp+1n} {vcm+0.3} {7*tp+1.1n} {vcm-0.3})
+Vinn_src vinn_s 0 PWL(0 0 100n {vcm} {3*tp+1n} {vcm} {3*tp+1.1n} {vcm+0.3} {4*tp+1n} {vcm+0.3} {4*tp+1.1n} {vcm-0.3}
++ {5*tp+1n} {vcm-0.3} {5*tp+1.1n} {vcm+0.3} {6*tp+1n} {vcm+0.3} {6*tp+1.1n} {vcm-0.3}
++ {7*tp+1n} {vcm-0.3} {7*tp+1.1n} {vcm+0.3})
 Rinp vinp_s vinp 100
 Rinn vinn_s vinn 100
 
@@ -37,37 +43,50 @@ Rp1en p1en_s p1en 100
 Rp2 p2_s p2 100
 Rp2n p2n_s p2n 100
 
-* feedback and DAC lines per cycle: D = -1, +1, -1 with s = 0, then D = +1, -1 with s = 1
-Vf1 f1_s 0 PWL(0 0 {0*tp+53n} 0 {0*tp+53.1n} {vdd} {1*tp-2n} {vdd} {1*tp-1.9n} 0 {1*tp+53n} 0 {1*tp+53.1n} {vdd} {2*tp-2n} {vdd} {2*tp-1.9n} 0 {2*tp+53n} 0 {2*tp+53.1n} {vdd} {3*tp-2n} {vdd} {3*tp-1.9n} 0)
-Vf1n f1n_s 0 PWL(0 {vdd} {0*tp+53n} {vdd} {0*tp+53.1n} 0 {1*tp-2n} 0 {1*tp-1.9n} {vdd} {1*tp+53n} {vdd} {1*tp+53.1n} 0 {2*tp-2n} 0 {2*tp-1.9n} {vdd} {2*tp+53n} {vdd} {2*tp+53.1n} 0 {3*tp-2n} 0 {3*tp-1.9n} {vdd})
+* feedback and DAC lines per cycle: D = 0 with s = 0 in the start-up cycles,
+* then D = -1, +1, -1 with s = 0, then D = +1, -1 with s = 1
+Vf1 f1_s 0 PWL(0 0 {0*tp+53n} 0 {0*tp+53.1n} {vdd} {1*tp-2n} {vdd} {1*tp-1.9n} 0 {1*tp+53n} 0 {1*tp+53.1n} {vdd}
++ {2*tp-2n} {vdd} {2*tp-1.9n} 0 {2*tp+53n} 0 {2*tp+53.1n} {vdd} {3*tp-2n} {vdd} {3*tp-1.9n} 0
++ {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd}
++ {5*tp-2n} {vdd} {5*tp-1.9n} 0 {5*tp+53n} 0 {5*tp+53.1n} {vdd} {6*tp-2n} {vdd} {6*tp-1.9n} 0)
+Vf1n f1n_s 0 PWL(0 {vdd} {0*tp+53n} {vdd} {0*tp+53.1n} 0 {1*tp-2n} 0 {1*tp-1.9n} {vdd} {1*tp+53n} {vdd} {1*tp+53.1n} 0
++ {2*tp-2n} 0 {2*tp-1.9n} {vdd} {2*tp+53n} {vdd} {2*tp+53.1n} 0 {3*tp-2n} 0 {3*tp-1.9n} {vdd}
++ {3*tp+53n} {vdd} {3*tp+53.1n} 0 {4*tp-2n} 0 {4*tp-1.9n} {vdd} {4*tp+53n} {vdd} {4*tp+53.1n} 0
++ {5*tp-2n} 0 {5*tp-1.9n} {vdd} {5*tp+53n} {vdd} {5*tp+53.1n} 0 {6*tp-2n} 0 {6*tp-1.9n} {vdd})
 Rf1 f1_s f1 100
 Rf1n f1n_s f1n 100
-Vh1 h1_s 0 PWL(0 0 {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0)
-Vh1n h1n_s 0 PWL(0 {vdd} {3*tp+53n} {vdd} {3*tp+53.1n} 0 {4*tp-2n} 0 {4*tp-1.9n} {vdd})
+Vh1 h1_s 0 PWL(0 0 {6*tp+53n} 0 {6*tp+53.1n} {vdd} {7*tp-2n} {vdd} {7*tp-1.9n} 0)
+Vh1n h1n_s 0 PWL(0 {vdd} {6*tp+53n} {vdd} {6*tp+53.1n} 0 {7*tp-2n} 0 {7*tp-1.9n} {vdd})
 Rh1 h1_s h1 100
 Rh1n h1n_s h1n 100
-Vl1 l1_s 0 PWL(0 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd} {5*tp-2n} {vdd} {5*tp-1.9n} 0)
-Vl1n l1n_s 0 PWL(0 {vdd} {4*tp+53n} {vdd} {4*tp+53.1n} 0 {5*tp-2n} 0 {5*tp-1.9n} {vdd})
+Vl1 l1_s 0 PWL(0 0 {7*tp+53n} 0 {7*tp+53.1n} {vdd} {8*tp-2n} {vdd} {8*tp-1.9n} 0)
+Vl1n l1n_s 0 PWL(0 {vdd} {7*tp+53n} {vdd} {7*tp+53.1n} 0 {8*tp-2n} 0 {8*tp-1.9n} {vdd})
 Rl1 l1_s l1 100
 Rl1n l1n_s l1n 100
 Vz1 z1_s 0 PWL(0 0)
 Vz1n z1n_s 0 PWL(0 {vdd})
 Rz1 z1_s z1 100
 Rz1n z1n_s z1n 100
-Vf2 f2_s 0 PWL(0 0 {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd} {5*tp-2n} {vdd} {5*tp-1.9n} 0)
-Vf2n f2n_s 0 PWL(0 {vdd} {3*tp+53n} {vdd} {3*tp+53.1n} 0 {4*tp-2n} 0 {4*tp-1.9n} {vdd} {4*tp+53n} {vdd} {4*tp+53.1n} 0 {5*tp-2n} 0 {5*tp-1.9n} {vdd})
+Vf2 f2_s 0 PWL(0 0 {6*tp+53n} 0 {6*tp+53.1n} {vdd} {7*tp-2n} {vdd} {7*tp-1.9n} 0 {7*tp+53n} 0 {7*tp+53.1n} {vdd}
++ {8*tp-2n} {vdd} {8*tp-1.9n} 0)
+Vf2n f2n_s 0 PWL(0 {vdd} {6*tp+53n} {vdd} {6*tp+53.1n} 0 {7*tp-2n} 0 {7*tp-1.9n} {vdd} {7*tp+53n} {vdd} {7*tp+53.1n} 0
++ {8*tp-2n} 0 {8*tp-1.9n} {vdd})
 Rf2 f2_s f2 100
 Rf2n f2n_s f2n 100
-Vh2 h2_s 0 PWL(0 0 {1*tp+53n} 0 {1*tp+53.1n} {vdd} {2*tp-2n} {vdd} {2*tp-1.9n} 0)
-Vh2n h2n_s 0 PWL(0 {vdd} {1*tp+53n} {vdd} {1*tp+53.1n} 0 {2*tp-2n} 0 {2*tp-1.9n} {vdd})
+Vh2 h2_s 0 PWL(0 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd} {5*tp-2n} {vdd} {5*tp-1.9n} 0)
+Vh2n h2n_s 0 PWL(0 {vdd} {4*tp+53n} {vdd} {4*tp+53.1n} 0 {5*tp-2n} 0 {5*tp-1.9n} {vdd})
 Rh2 h2_s h2 100
 Rh2n h2n_s h2n 100
-Vl2 l2_s 0 PWL(0 0 {0*tp+53n} 0 {0*tp+53.1n} {vdd} {1*tp-2n} {vdd} {1*tp-1.9n} 0 {2*tp+53n} 0 {2*tp+53.1n} {vdd} {3*tp-2n} {vdd} {3*tp-1.9n} 0)
-Vl2n l2n_s 0 PWL(0 {vdd} {0*tp+53n} {vdd} {0*tp+53.1n} 0 {1*tp-2n} 0 {1*tp-1.9n} {vdd} {2*tp+53n} {vdd} {2*tp+53.1n} 0 {3*tp-2n} 0 {3*tp-1.9n} {vdd})
+Vl2 l2_s 0 PWL(0 0 {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0 {5*tp+53n} 0 {5*tp+53.1n} {vdd}
++ {6*tp-2n} {vdd} {6*tp-1.9n} 0)
+Vl2n l2n_s 0 PWL(0 {vdd} {3*tp+53n} {vdd} {3*tp+53.1n} 0 {4*tp-2n} 0 {4*tp-1.9n} {vdd} {5*tp+53n} {vdd} {5*tp+53.1n} 0
++ {6*tp-2n} 0 {6*tp-1.9n} {vdd})
 Rl2 l2_s l2 100
 Rl2n l2n_s l2n 100
-Vz2 z2_s 0 PWL(0 0)
-Vz2n z2n_s 0 PWL(0 {vdd})
+Vz2 z2_s 0 PWL(0 0 {0*tp+53n} 0 {0*tp+53.1n} {vdd} {1*tp-2n} {vdd} {1*tp-1.9n} 0 {1*tp+53n} 0 {1*tp+53.1n} {vdd}
++ {2*tp-2n} {vdd} {2*tp-1.9n} 0 {2*tp+53n} 0 {2*tp+53.1n} {vdd} {3*tp-2n} {vdd} {3*tp-1.9n} 0)
+Vz2n z2n_s 0 PWL(0 {vdd} {0*tp+53n} {vdd} {0*tp+53.1n} 0 {1*tp-2n} 0 {1*tp-1.9n} {vdd} {1*tp+53n} {vdd} {1*tp+53.1n} 0
++ {2*tp-2n} 0 {2*tp-1.9n} {vdd} {2*tp+53n} {vdd} {2*tp+53.1n} 0 {3*tp-2n} 0 {3*tp-1.9n} {vdd})
 Rz2 z2_s z2 100
 Rz2n z2n_s z2n 100
 
@@ -78,10 +97,6 @@ Xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
 + p1 p1n p1e p1en f1 f1n f2 f2n h1 h1n l1 l1n z1 z1n h2 h2n l2 l2n z2 z2n vdd 0 titrim_mdac
 Xota xn xp voutp voutn vcmfb ibias ibias_det vdd 0 vcmref titrim_ota
 Xcmfb voutp voutn vcm vcmfb p1 p1n p2 p2n vdd 0 vcmref titrim_cmfb
-* Start the CMFB capacitors at their settled charge, so the run need not wait the tens of
-* cycles that the refresh capacitors take from an arbitrary state. 1 Gohm leaves the loop alone within the run.
-Rstart vcmfb vcmref 1e9
-.ic v(voutp)={vcm} v(voutn)={vcm}
 
 * loads: detector input capacitors 600 fF on the sampled nodes, next stage 0.5 pF and
 * detector residue capacitor 0.3 pF on the outputs
@@ -100,26 +115,26 @@ set num_threads=1
 save voutp voutn
 
 * 45 ns amplify phase
-tran 0.1n 500n
+tran 0.1n 800n
 let vres = v(voutp) - v(voutn)
-meas tran res1 find vres at=198n
+meas tran res1 find vres at=498n
 set res1 = "$&res1"
-meas tran res2 find vres at=298n
+meas tran res2 find vres at=598n
 set res2 = "$&res2"
-meas tran res3 find vres at=398n
+meas tran res3 find vres at=698n
 set res3 = "$&res3"
-meas tran res4 find vres at=498n
+meas tran res4 find vres at=798n
 set res4 = "$&res4"
 
 * the same cycles with a 195 ns amplify phase give the final values
 alterparam tp=250n
 reset
-tran 0.1n 1250n
+tran 0.1n 2000n
 let vres = v(voutp) - v(voutn)
-meas tran fin1 find vres at=498n
-meas tran fin2 find vres at=748n
-meas tran fin3 find vres at=998n
-meas tran fin4 find vres at=1248n
+meas tran fin1 find vres at=1248n
+meas tran fin2 find vres at=1498n
+meas tran fin3 find vres at=1748n
+meas tran fin4 find vres at=1998n
 
 let worst = 0
 let err1 = 100*abs($res1 - fin1)/abs(fin1)

@@ -8,15 +8,17 @@ Xc2p xp c2p cap_cmim w=25.76u l=25.76u
 Xc1n xn c1n cap_cmim w=25.76u l=25.76u
 Xc2n xn c2n cap_cmim w=25.76u l=25.76u
 
-* p1: bottom plates track the bootstrapped input; both paths are identical so their charge matches
-Xs1pn c1p p1 vsp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ transmission gate, wide for tracking bandwidth on 1 pF
-Xs1pp c1p p1_n vsp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half, twice the NMOS width
-Xs2pn c2p p1 vsp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ same as the other paths
-Xs2pp c2p p1_n vsp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half, twice the NMOS width
-Xs1nn c1n p1 vsn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ same as the other paths
-Xs1np c1n p1_n vsn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half, twice the NMOS width
-Xs2nn c2n p1 vsn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ same as the other paths
-Xs2np c2n p1_n vsn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half, twice the NMOS width
+* p1: bottom plates track the bootstrapped input; both paths are identical so their charge matches.
+* Both halves of these gates are weak near 0.6 V at 1.2 V, and at 8 um the bottom plate lagged the
+* input by 0.7 ns, a 5 mV residue error on a full-scale 1 MHz sine.
+Xs1pn c1p p1 vsp vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ wide, so the bottom plate lags the input by about 0.2 ns on 1.3 pF near mid-supply
+Xs1pp c1p p1_n vsp vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
+Xs2pn c2p p1 vsp vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ same as the other paths
+Xs2pp c2p p1_n vsp vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
+Xs1nn c1n p1 vsn vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ same as the other paths
+Xs1np c1n p1_n vsn vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
+Xs2nn c2n p1 vsn vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ same as the other paths
+Xs2np c2n p1_n vsn vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
 
 * p1e: summing nodes to vcm; opening them sets the sampling instant
 Xtpn xp p1e vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ sets the common mode only; the OTA reset holds the difference

@@ -90,3 +90,44 @@ def test_no_cycle_fails():
     data = synthetic([0.0] * 3)
     with pytest.raises(ValueError):
         residue_error.residue_errors(data, skip_before=1.0)
+
+
+def test_start_up_cycle():
+    errors = residue_error.residue_errors(synthetic([40e-3, 3e-3, 0.2e-3, 1.5e-3, 0.1e-3, 0.3e-3, 0.2e-3]))
+    assert residue_error.start_up(errors) == 4
+
+
+def test_start_up_never_reached():
+    errors = residue_error.residue_errors(synthetic([0.1e-3, 0.1e-3, 2e-3]))
+    assert residue_error.start_up(errors) is None
+
+
+def test_fit_delay_recovers_a_known_delay():
+    # the synthetic stage holds vin sampled at the p1e edge; shifting the input by -0.5 ns is the same as a
+    # stage that samples 0.5 ns late
+    data = synthetic([0.0] * 8)
+    data["vin"] = 0.6 * np.sin(2 * np.pi * 1.3e6 * (data["time"] - 0.5e-9) + 0.4)
+    assert np.max(np.abs(residue_error.residue_errors(data))) > 2e-3
+    delay = residue_error.fit_delay(data)
+    assert delay == pytest.approx(0.5e-9, abs=20e-12)
+    assert np.max(np.abs(residue_error.residue_errors(data, delay=delay))) < 0.1e-3
+
+
+def test_fit_delay_finds_an_early_sample():
+    data = synthetic([0.0] * 8)
+    data["vin"] = 0.6 * np.sin(2 * np.pi * 1.3e6 * (data["time"] + 0.45e-9) + 0.4)
+    assert residue_error.fit_delay(data) == pytest.approx(-0.45e-9, abs=20e-12)
+
+
+def test_fit_delay_keeps_an_offset():
+    data = synthetic([0.8e-3] * 8)
+    delay = residue_error.fit_delay(data)
+    assert np.max(np.abs(residue_error.residue_errors(data, delay=delay))) == pytest.approx(0.8e-3, abs=0.1e-3)
+
+
+def test_fit_delay_is_bounded():
+    data = synthetic([0.0] * 8)
+    data["vin"] = 0.6 * np.sin(2 * np.pi * 1.3e6 * (data["time"] - 5e-9) + 0.4)
+    delay = residue_error.fit_delay(data)
+    assert abs(delay) <= 2e-9
+    assert np.max(np.abs(residue_error.residue_errors(data, delay=delay))) > 5e-3
