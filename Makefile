@@ -23,7 +23,7 @@ $(COSIM): $(RTL) benches/titrim_ctrl_cosim.sv
 stimulus:
 	$(PYTHON) tests/cases/detector_stimulus.py --out build/cases
 
-test: all
+test:
 	$(PYTHON) -m pytest -q tests
 
 bench: all

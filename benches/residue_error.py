@@ -6,20 +6,13 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 COLUMNS = ("vin", "p1e", "p2", "vout", "d_hi", "d_lo", "vref", "vdd")
 
 
 def read_wrdata(path):
-    """Read ngspice wrdata output (time, value pairs per vector) into named columns."""
-    raw = np.loadtxt(path, ndmin=2)
-    if raw.shape[1] != 2 * len(COLUMNS):
-        raise ValueError(f"{path}: expected {2 * len(COLUMNS)} columns, found {raw.shape[1]}")
-    if not np.all(np.isfinite(raw)):
-        raise ValueError(f"{path}: values that are not numbers")
-    data = {"time": raw[:, 0]}
-    for index, name in enumerate(COLUMNS):
-        data[name] = raw[:, 2 * index + 1]
-    return data
+    return wrdata.read_wrdata(path, COLUMNS)
 
 
 def crossings(time, signal, level, rising):

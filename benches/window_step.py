@@ -5,22 +5,15 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 CODE_BITS = 7
 COLUMNS = tuple(f"code{bit}" for bit in range(CODE_BITS)) + (
     "start_code", "vdd", "i_vdd", "i_bias", "vrefp", "i_vrefp", "vrefn", "i_vrefn", "vcm", "i_vcm")
 
 
 def read_wrdata(path):
-    """Read ngspice wrdata output (time, value pairs per vector) into named columns."""
-    raw = np.loadtxt(path, ndmin=2)
-    if raw.shape[1] != 2 * len(COLUMNS):
-        raise ValueError(f"{path}: expected {2 * len(COLUMNS)} columns, found {raw.shape[1]}")
-    if not np.all(np.isfinite(raw)):
-        raise ValueError(f"{path}: values that are not numbers")
-    data = {"time": raw[:, 0]}
-    for index, name in enumerate(COLUMNS):
-        data[name] = raw[:, 2 * index + 1]
-    return data
+    return wrdata.read_wrdata(path, COLUMNS)
 
 
 def code_at(data, when):

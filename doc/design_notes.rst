@@ -218,3 +218,19 @@ At ss_1v08_0c the switched-capacitor CMFB closes only about a fifth of its error
 after the ramp the output common mode still climbs by 15 to 40 mV per cycle. The low output then falls below
 0.25 V and the gain changes from cycle to cycle, and the settle figure (0.069%) compares two runs at
 different common-mode points. Within each cycle the residue is settled to 7 uV.
+
+Trim window stepped the wrong way from code 32 (open)
+-----------------------------------------------------
+
+The whole circuit over one 32-cycle window at tt stepped from 96 to 95, toward the match, but from 32 to 31,
+away from it (whole_window, schematic, ``signoff sim`` at tt_1v20_27c). Both runs start from the same reset,
+so they see the same input phase and the same PN sequence, and both windows read a positive ratio error.
+At code 64 the residue of whole_run stays within 0.31 mV, so the stage's own ratio error there is below about
+0.07%, and at code 32 the true error is near -0.32%, which must read negative. The 32-step signal is only
+about 14 mV·cycle over 32 cycles, while a skew between the detector's and the MDAC's sampling instants
+leaks about 32 mV·cycle rms per ns over the same window for this 1.07 MHz full-scale input. The MDAC samples
+0.45 ns before the midpoint of the p1e edge, because its top-plate switches at 0.6 V open early in that edge,
+while the detector's top plates reset to vrefn and its input path has its own 470 ohm and transmission gate,
+so the two instants are not matched to the 10 ps that the plan asks for. The next step is to give the
+detector the MDAC's sampling network in scale (same switch types at the same levels, released by the same
+edge) and to measure the remaining skew with the near-Nyquist case.
