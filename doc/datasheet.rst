@@ -105,4 +105,96 @@ schematic at the four corners.
 Results
 -------
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads, in the sign-off run that ``.ci/run`` made
+on commit 51a058b. The typical column is tt_1v20_27c, and the worst column is the worst over the
+row's corners, mismatch samples and cases. The stage draws 1.66 mW at typical in the whole-circuit
+window run, against its 2.4 mW budget. Each missed row stands in ``signoff/pending`` with its cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Status
+   * - Residue settling after a full-scale step
+     - at most 0.01 %
+     - 0.0045 %
+     - 0.069 % (ss_1v08_0c)
+     - missed
+   * - OTA DC gain
+     - at least 80 dB
+     - 85.3 dB
+     - 80.9 dB (ss_1v08_85c)
+     - met
+   * - OTA phase margin, amplify-phase loop
+     - at least 60 deg
+     - 87.9 deg
+     - 73.7 deg (ff_1v32_85c)
+     - met
+   * - OTA gain out to 0.3 V per side (project row)
+     - at least 80 dB
+     - 83.6 dB
+     - 73.6 dB (ss_1v08_85c)
+     - missed
+   * - OTA common-mode loop phase margin
+     - at least 45 deg
+     - 57.9 deg
+     - 45.5 deg (ff_1v32_85c)
+     - met
+   * - Offset sigma, +150 mV and -150 mV comparators
+     - at most 15 mV
+     - 4.54 and 5.38 mV
+     - 30 samples at tt
+     - met
+   * - Offset sigma, over-range comparators (project rows)
+     - at most 6 mV
+     - 3.96 and 3.44 mV
+     - 30 samples at tt
+     - met
+   * - Detector sign, 16 steps in 128 cycles, 10 mV offset
+     - 1
+     - 1 in 7 of 8 runs
+     - 0 in 6 of 32 runs
+     - missed
+   * - Detector integrator loop phase margin
+     - at least 60 deg
+     - 97.6 deg
+     - 75.9 deg (ss_1v08_0c)
+     - met
+   * - Input-referred noise at 85 C (.noise estimate)
+     - at most 100 uV
+     - 134 uV
+     - 141 uV (ff_1v32_85c)
+     - missed
+   * - Power
+     - at most 2.4 mW
+     - 1.66 mW
+     - tt only
+     - met
+   * - One 32-cycle trim window steps toward the match
+     - 1
+     - 1 from 96, 0 from 32
+     - tt only
+     - missed
+   * - Whole-circuit residue error, full-scale input
+     - at most 1.2 mV
+     - 0.31 mV
+     - 2.00 mV (ss_1v08_0c)
+     - missed
+   * - Logic bench failures, unknown outputs after reset
+     - 0
+     - 0, 0
+     - Icarus
+     - met
+   * - Logic routing violations, worst slack with 5% derate
+     - 0, at least 0 ns
+     - 0, 0.043 ns
+     - fast corner hold
+     - met
+   * - Residual ratio error after trim, model agreement
+     - 0.02 %, 10 %
+     - not measured
+     - 
+     - model not built

@@ -18,7 +18,34 @@ of the ratio error, and a logic block steps a 7-bit thermometer trim array.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic with estimated wire loads, in the sign-off run that `.ci/run`
+made on commit 51a058b (`signoff run signoff/titrim.toml`). The verdict of that run is SIGNOFF OPEN: every
+missed row stands in `signoff/pending` with its reason. The last two columns give the worst value over the
+row's corners, samples and cases, and where it fell.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Residue settling after a full-scale step (settle) | at most 0.01 % | 0.069 % | ss_1v08_0c | missed (tt 0.0045 %) |
+| OTA DC gain (ota_gain) | at least 80 dB | 80.9 dB | ss_1v08_85c | met |
+| OTA phase margin in the amplify-phase loop (ota_pm) | at least 60 deg | 73.7 deg | ff_1v32_85c | met |
+| OTA gain over outputs out to 0.3 V per side (ota_gain_swing, project row) | at least 80 dB | 73.6 dB | ss_1v08_85c | missed |
+| OTA common-mode loop phase margin (cmfb_pm) | at least 45 deg | 45.5 deg | ff_1v32_85c | met |
+| Offset sigma of the +150 mV comparator (comp_offset_hi) | at most 15 mV | 4.54 mV | tt, 30 samples | met |
+| Offset sigma of the -150 mV comparator (comp_offset_lo) | at most 15 mV | 5.38 mV | tt, 30 samples | met |
+| Offset sigma of the over-range comparators (ovr_offset_hi, ovr_offset_lo, project rows) | at most 6 mV | 3.96 mV | tt, 30 samples | met |
+| Detector sign for 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | 0 in 6 of 32 runs | tt, ss_1v08_0c, ff_1v32_85c | missed |
+| Detector integrator loop phase margin (det_ota_pm) | at least 60 deg | 75.9 deg | ss_1v08_0c | met |
+| Input-referred noise at 85 C, .noise estimate (noise) | at most 100 uV | 141 uV | ff_1v32_85c | missed |
+| Power at typical (power) | at most 2.4 mW | 1.66 mW | tt, both trim starts | met |
+| Whole circuit, one 32-cycle window steps toward the match (main_window) | 1 | 0 | tt, trim_start 32 | missed (trim_start 96 met) |
+| Whole circuit, residue error over a full-scale input (main_run) | at most 1.2 mV | 2.00 mV | ss_1v08_0c | missed (tt 0.31 mV) |
+| Logic bench failures and unknowns after reset (logic_bench, logic_reset) | 0 | 0 | Icarus | met |
+| Logic routing violations and worst slack with 5% derate (logic_route, logic_slack) | 0, at least 0 ns | 0, 0.043 ns | fast corner hold | met |
+| Residual ratio error after trim (trim_residual) and model agreement (model_agree) | 0.02 %, 10 % | not measured | | the model is not built yet |
+
+![whole_run at tt](doc/plots/whole_run_tt.png)
+
+The plot comes from `doc/plots/plot_whole_run.py` on the whole_run result at tt_1v20_27c of a `signoff sim` run of the same netlist (schematic).
 
 ## Running it
 
