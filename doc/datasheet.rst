@@ -108,7 +108,8 @@ Results
 All figures come from the schematic with estimated wire loads, in the sign-off run that ``.ci/run`` made
 on commit 51a058b. The typical column is tt_1v20_27c, and the worst column is the worst over the
 row's corners, mismatch samples and cases. The stage draws 1.66 mW at typical in the whole-circuit
-window run, against its 2.4 mW budget. Each missed row stands in ``signoff/pending`` with its cause.
+window run, against its 2.4 mW budget. Each missed row stands in ``signoff/pending`` with its cause, and
+``doc/design_notes.rst`` tells what was tried.
 
 .. list-table::
    :header-rows: 1

@@ -19,8 +19,9 @@ of the ratio error, and a logic block steps a 7-bit thermometer trim array.
 ## Results
 
 All figures below come from the schematic with estimated wire loads, in the sign-off run that `.ci/run`
-made on commit 51a058b (`signoff run signoff/titrim.toml`). The verdict of that run is SIGNOFF OPEN: every
-missed row stands in `signoff/pending` with its reason. The last two columns give the worst value over the
+made on commit 51a058b (`signoff run signoff/titrim.toml`). That run ended SIGNOFF FAIL, because the two
+whole-circuit misses (main_window and main_run) were not yet in `signoff/pending`. Every missed row now stands
+there with its reason, and no row has been signed off: the design is open. The last two columns give the worst value over the
 row's corners, samples and cases, and where it fell.
 
 | Row | Limit | Worst | Where | Status |
