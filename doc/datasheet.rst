@@ -99,8 +99,8 @@ A cycle is 100 ns. p1 is high while clk is high. At the falling clk edge the sub
 p1e falls 0.2 to 0.45 ns later and ends the sample, and p1 follows 0.6 to 1.2 ns after p1e. p2 rises 1.2 to
 2.2 ns after p1 and lasts at least 46.5 ns. The detector decides when p2 falls, and the logic takes that
 decision at the next falling clk edge. PN and win_start change just after the rising clk edge, while the
-detector's capacitors are off its integrator. These figures come from the ``clk_timing`` bench on the
-schematic at the four corners.
+detector's capacitors are off its integrator. These figures come from ``signoff sim`` of the ``clk_timing``
+bench on the schematic at the four corners, with the real sub-ADC and swap as the clock generator's load.
 
 Results
 -------

@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building titrim, with its cause and the fix.
+Each entry is a failure met while building titrim, with its cause and the fix. Every figure here comes from
+the schematic with estimated wire loads, either from ``signoff sim`` of the bench that the entry names or
+from the sign-off run of ``.ci/run`` on commit 51a058b.
 
 Trim logic read the wrong cycle's decisions
 -------------------------------------------
@@ -234,3 +236,46 @@ while the detector's top plates reset to vrefn and its input path has its own 47
 so the two instants are not matched to the 10 ps that the plan asks for. The next step is to give the
 detector the MDAC's sampling network in scale (same switch types at the same levels, released by the same
 edge) and to measure the remaining skew with the near-Nyquist case.
+
+Detector tracking lag differs from the stimulus's (open)
+--------------------------------------------------------
+
+The detector bench builds the residue from the input as the MDAC would have sampled it 0.9 ns before p1e
+opens, at every corner. The detector's own input lag measured 0.34 ns at tt and about 1.1 ns at ss_1v08_0c
+without a series resistor, because its input transmission gate runs at mid-rail on 1.08 V. A lag mismatch
+leaks about 21 mV·cycle per ns into a 128-cycle window against a 24.8 mV·cycle signal. A 950 ohm series
+resistor fixed ff_1v32_85c at -16 steps and broke ss_1v08_0c at +16, and 470 ohm did the same. The resistor
+stays at 470 ohm and the row is open until the detector's sampling network is matched to the MDAC's.
+
+Detector OTA phase margin read low in its bench
+-----------------------------------------------
+
+The det_ota_ac bench first gave 8 degrees at ss_1v08_0c. Its 100 Gohm bias resistors let leakage float the
+summing nodes to 0.6 V, where the NMOS switches are weak. Inductors to vrefn now set the DC level while
+leaving the loop open at AC, and the margin reads 76 degrees there.
+
+Logic slack read as zero
+------------------------
+
+The first slack script of the logic flow printed 0.0000 ns at every corner, because OpenSTA answers
+``worst_slack`` in seconds and the script formatted it in nanoseconds without scaling. It also called a
+command the installed OpenROAD no longer has. The script now reads both Liberty corners as scenes in one
+session and scales the answer by 1e9, and ``ctrl_flow.sh`` fails if the slack line is missing.
+
+Logic bench out of step with its model
+--------------------------------------
+
+Two bench faults showed up as false failures. The reset test reported unknown outputs because ``rst_n``
+started low at time zero, which gives no falling edge to an asynchronous reset in simulation; it now starts
+unknown and falls at 1 ns, as a power-up reset does. The load task waited one extra falling edge, so the model
+skipped a cycle and an aligned PN block counted 15 ones. After both fixes the bench was checked against
+planted changes to the RTL (wrong step direction, PN complement removed, thermometer off by one, each guard
+and each window threshold), and each gave failures.
+
+Sub-ADC bench faults
+--------------------
+
+The comp_offset bench first capped the time step at 50 ps, so one sample took over six minutes. A B-source
+``pwl()`` kept its last slope past its end and drove the input to 2.6 V. With ramped supplies, lat and p2 got
+one extra rising edge, which shifted the edge counts of the measurements by one. The bench now steps at 1 ns
+with a 10 ns maximum, ends its input with a flat point and counts edges after the ramp.
