@@ -18,14 +18,12 @@ Xdetdiode ibias_det ibias_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p p
 * amplify-phase control levels: s = 0 (C1 in feedback), D = 0 (C2 to vcm)
 Rhi hi vdd 100
 Rlo lo 0 100
-Xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
-+ lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo vdd 0 titrim_mdac
-Rvsp vsp vcm 1k
-Rvsn vsn vcm 1k
+Xmdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm lo
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo vdd 0 titrim_mdac
 
 * OTA with common-mode loop-break sources at its outputs. Breaking there keeps the CMFB path
 * and the path through the feedback capacitors and the input pair in one loop.
-Xota xn xp otap otan vcmfb ibias ibias_det vdd 0 vcmref titrim_ota
+Xota xn xp otap otan vcmfb ibias ibias_det vdd 0 vcmref lo hi titrim_ota
 Vbreakp voutp otap dc 0 ac 0.5
 Vbreakn voutn otan dc 0 ac 0.5
 Iinjp 0 voutp dc 0 ac 0

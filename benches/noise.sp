@@ -18,13 +18,11 @@ Xdetdiode ibias_det ibias_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p p
 * amplify-phase control levels: s = 0 (C1 in feedback), D = 0 (C2 to vcm)
 Rhi hi vdd 100 noisy=0
 Rlo lo 0 100 noisy=0
-Xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
-+ lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo vdd 0 titrim_mdac
-Rvsp vsp vcm 1k noisy=0
-Rvsn vsn vcm 1k noisy=0
+Xmdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm lo
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo vdd 0 titrim_mdac
 
 * OTA with loop-break sources at its outputs; the top level crosses the inputs
-Xota xn xp otap otan vcmfb ibias ibias_det vdd 0 vcmref titrim_ota
+Xota xn xp otap otan vcmfb ibias ibias_det vdd 0 vcmref lo hi titrim_ota
 Vbreakp voutp otap dc 0
 Vbreakn voutn otan dc 0
 

@@ -91,17 +91,22 @@ Rz2 z2_s z2 100
 Rz2n z2n_s z2n 100
 
 * stage
-Xbootp vinp vsp p1 p1n vdd 0 titrim_bootstrap
-Xbootn vinn vsn p1 p1n vdd 0 titrim_bootstrap
-Xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
-+ p1 p1n p1e p1en f1 f1n f2 f2n h1 h1n l1 l1n z1 z1n h2 h2n l2 l2n z2 z2n vdd 0 titrim_mdac
-Xota xn xp voutp voutn vcmfb ibias ibias_det vdd 0 vcmref titrim_ota
+Xb1p vinp c1p p1 p1n vdd 0 titrim_bootstrap scale=1
+Xb2p vinp c2p p1 p1n vdd 0 titrim_bootstrap scale=1
+Xb1n vinn c1n p1 p1n vdd 0 titrim_bootstrap scale=1
+Xb2n vinn c2n p1 p1n vdd 0 titrim_bootstrap scale=1
+Xboost p1e p1en vcm rel vdd 0 titrim_booster
+Xmdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm rel
++ f1 f1n f2 f2n h1 h1n l1 l1n z1 z1n h2 h2n l2 l2n z2 z2n vdd 0 titrim_mdac
+Xota xn xp voutp voutn vcmfb ibias ibias_det vdd 0 vcmref p1 p1n titrim_ota
 Xcmfb voutp voutn vcm vcmfb p1 p1n p2 p2n vdd 0 vcmref titrim_cmfb
 
-* loads: detector input capacitors 600 fF on the sampled nodes, next stage 0.5 pF and
-* detector residue capacitor 0.3 pF on the outputs
-Xdetinp vsp vcm cap_cmim w=19.95u l=19.95u
-Xdetinn vsn vcm cap_cmim w=19.95u l=19.95u
+* loads: the detector's input branch (its own bootstrapped switches and 600 fF per side) on the
+* input, next stage 0.5 pF and detector residue capacitor 0.3 pF on the outputs
+Xbdp vinp vdp p1 p1n vdd 0 titrim_bootstrap scale=0.6
+Xbdn vinn vdn p1 p1n vdd 0 titrim_bootstrap scale=0.6
+Xdetinp vdp vcm cap_cmim w=19.95u l=19.95u
+Xdetinn vdn vcm cap_cmim w=19.95u l=19.95u
 Xnextp voutp vcm cap_cmim w=18.2u l=18.2u
 Xnextn voutn vcm cap_cmim w=18.2u l=18.2u
 Xdetp voutp vcm cap_cmim w=14.09u l=14.09u

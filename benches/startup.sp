@@ -45,15 +45,18 @@ rim vim_src vinn 50
 
 * clocks, sampling switches, sub-ADC and swap decode
 xclk clk win_start p1 p1_n p1e p1e_n p2 p2_n lat lat_n dlat dlat_n wrst wrst_n supply 0 titrim_clkgen
-xbsp vinp vsp p1 p1_n supply 0 titrim_bootstrap
-xbsn vinn vsn p1 p1_n supply 0 titrim_bootstrap
+xb1p vinp c1p p1 p1_n supply 0 titrim_bootstrap scale=1
+xb2p vinp c2p p1 p1_n supply 0 titrim_bootstrap scale=1
+xb1n vinn c1n p1 p1_n supply 0 titrim_bootstrap scale=1
+xb2n vinn c2n p1 p1_n supply 0 titrim_bootstrap scale=1
+xboost p1e p1e_n common rel supply 0 titrim_booster
 xadc vinp vinn ref_p ref_n common p1 p1_n p1e p1e_n lat lat_n d_hi d_lo ovr supply 0 titrim_subadc
 xswap d_hi d_lo pn p2 p2_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n supply 0 titrim_swap
 
 * MDAC, amplifier and common-mode loop
-xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn ref_p ref_n common
-+ p1 p1_n p1e p1e_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n supply 0 titrim_mdac
-xota xn xp voutp voutn vcmfb ibias ibias_det supply 0 vcmref titrim_ota
+xmdac c1p c2p c1n c2n xp xn voutp voutn ref_p ref_n common rel
++ f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n supply 0 titrim_mdac
+xota xn xp voutp voutn vcmfb ibias ibias_det supply 0 vcmref p1 p1_n titrim_ota
 xcmfb voutp voutn common vcmfb p1 p1_n p2 p2_n supply 0 vcmref titrim_cmfb
 
 * estimated trim array loads, one per side: 0.3 pF of units and switch junctions on each bottom plate,
@@ -71,8 +74,10 @@ cban bridgen c1n 150f
 cbbn bridgen c2n 150f
 cwbn bridgen 0 20f
 
-* detector loads: its 600 fF input capacitors on the sampled nodes and its 300 fF residue capacitor
-* on the outputs, both estimated as capacitors to the common mode
+* detector loads: its input branch (own bootstrapped switches, 600 fF per side) on the input and its
+* 300 fF residue capacitor on the outputs, both estimated as capacitors to the common mode
+xbdp vinp vsp p1 p1_n supply 0 titrim_bootstrap scale=0.6
+xbdn vinn vsn p1 p1_n supply 0 titrim_bootstrap scale=0.6
 xdetinp vsp common cap_cmim w=19.95u l=19.95u
 xdetinn vsn common cap_cmim w=19.95u l=19.95u
 xdetp voutp common cap_cmim w=14.09u l=14.09u

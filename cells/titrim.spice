@@ -26,18 +26,23 @@ xwsbuf win_start_buf win_start avdd vss sg13g2_buf_2
 * clocks
 xclk clk win_start_buf p1 p1_n p1e p1e_n p2 p2_n lat lat_n dlat dlat_n wrst wrst_n avdd vss titrim_clkgen
 
-* sampling switches
-xbsp vinp vsp p1 p1_n avdd vss titrim_bootstrap
-xbsn vinn vsn p1 p1_n avdd vss titrim_bootstrap
+* sampling switches, one per capacitor group, and the release booster
+xb1p vinp c1p p1 p1_n avdd vss titrim_bootstrap scale=1
+xb2p vinp c2p p1 p1_n avdd vss titrim_bootstrap scale=1
+xb1n vinn c1n p1 p1_n avdd vss titrim_bootstrap scale=1
+xb2n vinn c2n p1 p1_n avdd vss titrim_bootstrap scale=1
+xbdp vinp vsp p1 p1_n avdd vss titrim_bootstrap scale=0.6
+xbdn vinn vsn p1 p1_n avdd vss titrim_bootstrap scale=0.6
+xboost p1e p1e_n vcm rel avdd vss titrim_booster
 
 * sub-ADC and swap decode
 xadc vinp vinn vrefp vrefn vcm p1 p1_n p1e p1e_n lat lat_n d_hi d_lo ovr avdd vss titrim_subadc
 xswap d_hi d_lo pn_buf p2 p2_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n avdd vss titrim_swap
 
 * MDAC, amplifier and common-mode loop
-xmdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
-+ p1 p1_n p1e p1e_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n avdd vss titrim_mdac
-xota xn xp voutp voutn vcmfb ibias ibias_det avdd vss vcmref titrim_ota
+xmdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm rel
++ f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n avdd vss titrim_mdac
+xota xn xp voutp voutn vcmfb ibias ibias_det avdd vss vcmref p1 p1_n titrim_ota
 xcmfb voutp voutn vcm vcmfb p1 p1_n p2 p2_n avdd vss vcmref titrim_cmfb
 
 * trim arrays, one per side

@@ -1,6 +1,6 @@
 * titrim MDAC: flip-around 1.5-bit stage with swappable capacitors
-.subckt titrim_mdac vsp vsn c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm
-+ p1 p1_n p1e p1e_n f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n vdd vss
+.subckt titrim_mdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm rel
++ f1 f1_n f2 f2_n h1 h1_n l1 l1_n z1 z1_n h2 h2_n l2 l2_n z2 z2_n vdd vss
 
 * sampling and feedback capacitors, 1 pF each, top plate on the summing node
 Xc1p xp c1p cap_cmim w=25.76u l=25.76u
@@ -8,40 +8,11 @@ Xc2p xp c2p cap_cmim w=25.76u l=25.76u
 Xc1n xn c1n cap_cmim w=25.76u l=25.76u
 Xc2n xn c2n cap_cmim w=25.76u l=25.76u
 
-* p1: bottom plates track the bootstrapped input; both paths are identical so their charge matches.
-* Both halves of these gates are weak near 0.6 V at 1.2 V, and at 8 um the bottom plate lagged the
-* input by 0.7 ns, a 5 mV residue error on a full-scale 1 MHz sine.
-Xs1pn c1p p1 vsp vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ wide, so the bottom plate lags the input by about 0.2 ns on 1.3 pF near mid-supply
-Xs1pp c1p p1_n vsp vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
-Xs2pn c2p p1 vsp vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ same as the other paths
-Xs2pp c2p p1_n vsp vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
-Xs1nn c1n p1 vsn vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ same as the other paths
-Xs1np c1n p1_n vsn vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
-Xs2nn c2n p1 vsn vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ same as the other paths
-Xs2np c2n p1_n vsn vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half, twice the NMOS width
-
-* p1e: summing nodes to vcm; opening them sets the sampling instant
-Xtpn xp p1e vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ sets the common mode only; the OTA reset holds the difference
-Xtpp xp p1e_n vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half cancels most of the NMOS channel charge
-Xtnn xn p1e vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ sets the common mode only; the OTA reset holds the difference
-Xtnp xn p1e_n vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half cancels most of the NMOS channel charge
-
-* p1e: OTA in unity feedback, so that p2 starts from a balanced OTA at zero residue.
-* Opening these with the vcm switches keeps the sampled charge free of the OTA offset.
-* Each is a T switch: in p2 its middle node sits at vcm, next to the summing node's own
-* voltage, so no leakage proportional to the residue reaches the summing node.
-Xrpon voutp p1e rmp vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ output half of the T switch
-Xrpop voutp p1e_n rmp vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half
-Xrpxn rmp p1e xp vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ summing-node half of the T switch
-Xrpxp rmp p1e_n xp vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half
-Xrpmn rmp p1e_n vcm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ holds the middle node at vcm while open
-Xrpmp rmp p1e vcm vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ PMOS half
-Xrnon voutn p1e rmn vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ output half of the T switch
-Xrnop voutn p1e_n rmn vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half
-Xrnxn rmn p1e xn vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=4.64p pd=25.74u ps=34.32u $ summing-node half of the T switch
-Xrnxp rmn p1e_n xn vdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=6.96p as=8.12p pd=51.48u ps=60.06u $ PMOS half
-Xrnmn rmn p1e_n vcm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ holds the middle node at vcm while open
-Xrnmp rmn p1e vcm vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ PMOS half
+* p1: the bottom plates are driven by their own bootstrapped switches, outside this cell.
+* The summing nodes go to vcm through boosted NMOS switches, and their opening at the
+* falling edge of rel sets the sampling instant. The OTA stays off the summing nodes in p1.
+Xtpn xp rel vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ 2.3 pF node; at vcm + vdd on the gate about 40 ohm, scaled with the detector's
+Xtnn xn rel vcm vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ as Xtpn
 
 * p2: feedback and DAC switches, one set per capacitor
 Xf1pn c1p f1 voutp vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ feedback transmission gate, low resistance keeps its noise out of the band

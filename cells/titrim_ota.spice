@@ -1,5 +1,5 @@
 * titrim OTA: folded cascode, Miller common-source second stage
-.subckt titrim_ota inp inn outp outn vcmfb ibias ibias_det vdd vss vcmref
+.subckt titrim_ota inp inn outp outn vcmfb ibias ibias_det vdd vss vcmref rst rst_n
 
 * bias from the 20 uA input
 Xbias ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ master diode; every NMOS mirror is 2 um long, so ratios hold over corners
@@ -60,6 +60,12 @@ Xrza o1a cza vss rppd w=1u l=3.5u
 Xrzb o1b czb vss rppd w=1u l=3.5u
 Xcca cza outp cap_cmim w=51.6u l=51.6u
 Xccb czb outn cap_cmim w=51.6u l=51.6u
+
+* reset in p1: both stages shorted, so p2 starts balanced and the summing nodes see no OTA drive
+Xrso_n outp rst outn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u $ output short near vcm, weak at ss, so wide
+Xrso_p outp rst_n outn vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ PMOS half
+Xrs1_n o1a rst o1b vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ first-stage short near 0.45 V, NMOS conducts there
+Xrs1_p o1a rst_n o1b vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ PMOS half keeps the charge it injects near the NMOS half's
 
 * estimated wire loads
 Cwa outp vss 20f
