@@ -89,18 +89,29 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 alter @vbreakp[acmag] = 0.5
 alter @vbreakn[acmag] = -0.5
-set gainlow = 1000
+* The lowest gain starts failing and is taken only when every swing point was measured.
+* Vectors belong to the plot of each ac run, so the running figures live in shell variables.
+set lowest = 1000
+set measured = ( )
 foreach d -0.6 -0.4 -0.2 0.2 0.4 0.6
   alter vswing dc = $d
   ac lin 1 10 10
   let g = db((otap - otan)/(xn - xp))
   let gnow = mean(g)
   echo "swing point $d V: gain $&gnow dB"
-  if gnow < $gainlow
-    set gainlow = "$&gnow"
+  if gnow > -1000
+    set measured = ( $measured $d )
+    if gnow < $lowest
+      set lowest = "$&gnow"
+    end
   end
 end
-echo "min_gain_swing_db = $gainlow"
+set min_gain_swing_db = 0
+if $#measured = 6
+  set min_gain_swing_db = $lowest
+end
+echo "gain_swing_points = $#measured"
+echo "min_gain_swing_db = $min_gain_swing_db"
 
 .endc
 .end

@@ -27,8 +27,8 @@ def crossings(time, signal, level, rising):
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
-def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
-    """Error of each cycle's residue at the end of p2 against 2 Vin - D Vref.
+def residue_samples(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
+    """Each cycle's residue at the end of p2 and its ideal value 2 Vin - D Vref.
 
     Vin is taken where p1e falls (the sampling instant), the residue just before p2 falls, and D from
     the sub-ADC bits at that time. Cycles sampled before skip_before are left out.
@@ -37,7 +37,7 @@ def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
     half = 0.5 * data["vdd"]
     samples = crossings(time, data["p1e"] - half, 0.0, rising=False)
     ends = crossings(time, data["p2"] - half, 0.0, rising=False)
-    errors = []
+    residues, ideals, reads = [], [], []
     for sample in samples:
         if sample < skip_before:
             continue
@@ -46,14 +46,21 @@ def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
             continue
         end = later[0] - hold_margin
         vin = np.interp(sample + delay, time, data["vin"])
-        vout = np.interp(end, time, data["vout"])
         level = np.interp(end, time, half)
         d = int(np.interp(end, time, data["d_hi"]) > level) - int(np.interp(end, time, data["d_lo"]) > level)
         vref = np.interp(end, time, data["vref"])
-        errors.append(vout - (2.0 * vin - d * vref))
-    if not errors:
+        residues.append(np.interp(end, time, data["vout"]))
+        ideals.append(2.0 * vin - d * vref)
+        reads.append(end)
+    if not residues:
         raise ValueError("no complete cycle after the start-up time")
-    return np.array(errors)
+    return np.array(residues), np.array(ideals), np.array(reads)
+
+
+def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
+    """Error of each cycle's residue at the end of p2 against 2 Vin - D Vref."""
+    residues, ideals, _ = residue_samples(data, skip_before, hold_margin, delay)
+    return residues - ideals
 
 
 def fit_delay(data, skip_before=0.0, longest=2e-9, step=5e-12):

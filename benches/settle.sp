@@ -115,54 +115,26 @@ Xdetn voutn vcm cap_cmim w=14.09u l=14.09u
 Cbridgep xp 0 50f
 Cbridgen xn 0 50f
 
+* decision bookkeeping for the measurement: D of each cycle as the DAC lines above set it
+Vdhi dhi 0 PWL(0 0 {4*tp+53n} 0 {4*tp+53.1n} {vdd} {5*tp-2n} {vdd} {5*tp-1.9n} 0 {6*tp+53n} 0 {6*tp+53.1n} {vdd}
++ {7*tp-2n} {vdd} {7*tp-1.9n} 0)
+Vdlo dlo 0 PWL(0 0 {3*tp+53n} 0 {3*tp+53.1n} {vdd} {4*tp-2n} {vdd} {4*tp-1.9n} 0 {5*tp+53n} 0 {5*tp+53.1n} {vdd}
++ {6*tp-2n} {vdd} {6*tp-1.9n} 0 {7*tp+53n} 0 {7*tp+53.1n} {vdd} {8*tp-2n} {vdd} {8*tp-1.9n} 0)
+
 .control
 set num_threads=1
-save voutp voutn
+save vinp_s vinn_s p1e p2 voutp voutn dhi dlo vrefp vrefn vdd vcm
 
 * 45 ns amplify phase
 tran 0.1n 800n
-let vres = v(voutp) - v(voutn)
-meas tran res1 find vres at=498n
-set res1 = "$&res1"
-meas tran res2 find vres at=598n
-set res2 = "$&res2"
-meas tran res3 find vres at=698n
-set res3 = "$&res3"
-meas tran res4 find vres at=798n
-set res4 = "$&res4"
+wrdata settle_short.txt v(vinp_s)-v(vinn_s) v(p1e) v(p2) v(voutp)-v(voutn) v(dhi) v(dlo) v(vrefp)-v(vrefn) v(vdd)
++ (v(voutp)+v(voutn))/2 v(vcm)
 
 * the same cycles with a 195 ns amplify phase give the final values
 alterparam tp=250n
 reset
 tran 0.1n 2000n
-let vres = v(voutp) - v(voutn)
-meas tran fin1 find vres at=1248n
-meas tran fin2 find vres at=1498n
-meas tran fin3 find vres at=1748n
-meas tran fin4 find vres at=1998n
-
-let worst = 0
-let err1 = 100*abs($res1 - fin1)/abs(fin1)
-echo "cycle 1: residue $res1 V, final $&fin1 V"
-if err1 > worst
-  let worst = err1
-end
-let err2 = 100*abs($res2 - fin2)/abs(fin2)
-echo "cycle 2: residue $res2 V, final $&fin2 V"
-if err2 > worst
-  let worst = err2
-end
-let err3 = 100*abs($res3 - fin3)/abs(fin3)
-echo "cycle 3: residue $res3 V, final $&fin3 V"
-if err3 > worst
-  let worst = err3
-end
-let err4 = 100*abs($res4 - fin4)/abs(fin4)
-echo "cycle 4: residue $res4 V, final $&fin4 V"
-if err4 > worst
-  let worst = err4
-end
-let error_pct = worst
-print error_pct
+wrdata settle_final.txt v(vinp_s)-v(vinn_s) v(p1e) v(p2) v(voutp)-v(voutn) v(dhi) v(dlo) v(vrefp)-v(vrefn) v(vdd)
++ (v(voutp)+v(voutn))/2 v(vcm)
 .endc
 .end
