@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Trim logic bench in Icarus; prints failures and unknown_after_reset
 set -euo pipefail
+source "$(dirname "$0")/cpu_seconds.sh"
 root=$(pwd)
 work=${SIGNOFF_DIR:-build/ctrl_bench}
 mkdir -p "$work"

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Trim logic through the stock OpenROAD flow; prints route_violations and worst_slack_ns
 set -euo pipefail
+source "$(dirname "$0")/cpu_seconds.sh"
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/ctrl_flow}/flow
