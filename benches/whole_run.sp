@@ -5,6 +5,9 @@
 
 .include $ROOT/benches/whole_fixture.inc
 
+* KLU at reltol 1e-3 halves the CPU of this run against Sparse at 1e-4, for a residue error within 15 uV
+.options klu reltol=1e-3
+
 * full-scale sine, phased so that samples 4 and 9 fall on its peaks
 vip vip_src 0 sin({vcm} 0.3 {fin} 0 0 {phase})
 rip vip_src vinp 50
