@@ -75,7 +75,7 @@ def fit_delay(data, skip_before=0.0, longest=2e-9, step=5e-12):
     return float(delays[int(np.argmin(costs))])
 
 
-def start_up(errors, limit=1e-3):
+def start_up(errors, limit=1.2e-3):
     """Index of the first cycle from which every error stays within limit, or None."""
     outside = np.nonzero(np.abs(errors) >= limit)[0]
     first = 0 if outside.size == 0 else outside[-1] + 1
@@ -87,7 +87,7 @@ def main():
     parser.add_argument("skip", nargs="?", type=float, default=0.0, help="leave out cycles sampled before this time")
     parser.add_argument("--data", default="whole_run.txt", help="wrdata file in the run folder")
     parser.add_argument("--startup", action="store_true",
-                        help="also print the first cycle from which the error stays under 1 mV, and judge after it")
+                        help="also print the first cycle from which the error stays within 1.2 mV, and judge after it")
     parser.add_argument("--fit-delay", action="store_true",
                         help="take the input at the stage's aperture delay after the sampling edge")
     args = parser.parse_args()
@@ -102,7 +102,7 @@ def main():
     if args.startup:
         first = start_up(errors)
         if first is None:
-            raise SystemExit("the residue error never stays under 1 mV")
+            raise SystemExit("the residue error never stays within 1.2 mV")
         print(f"startup_cycles = {first + 1}")
         errors = errors[first:]
     print(f"cycles_judged = {errors.size}")

@@ -131,3 +131,8 @@ def test_fit_delay_is_bounded():
     delay = residue_error.fit_delay(data)
     assert abs(delay) <= 2e-9
     assert np.max(np.abs(residue_error.residue_errors(data, delay=delay))) > 5e-3
+
+
+def test_start_up_limit_is_the_residue_row():
+    errors = residue_error.residue_errors(synthetic([5e-3, 1.1e-3, 0.2e-3, 1.3e-3, 0.1e-3, 1.1e-3]))
+    assert residue_error.start_up(errors) == 4
