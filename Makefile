@@ -7,7 +7,7 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl stimulus test bench signoff clean
+.PHONY: all setup rtl stimulus test bench signoff crossings clean
 
 all: rtl stimulus
 
@@ -31,6 +31,25 @@ bench: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# A bench's corners run one after another, because signoff sim empties the bench's folder at each run.
+# A miss there is recorded, not hidden, so a failing run still writes its lines.
+CROSSING_CORNERS := ss_1v32_0c ff_1v08_85c ss_1v08_85c_bcs ff_1v32_0c_wcs
+CROSSING_BENCHES := ota_ac cmfb_ac det_ota_ac settle clk_timing trim_step frontend_skew comp_offset detector
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).txt)
+
+crossings: all $(CROSSING_RUNS)
+	grep -h -e '^row ' -e 'failed' $(CROSSING_RUNS) > build/crossings/rows.txt
+	cat build/crossings/rows.txt
+
+build/crossings/%.txt:
+	mkdir -p $(dir $@)
+	rm -f $@
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/titrim_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 \
+	        || echo "$* at $$corner: the run failed" >> $@; \
+	done
 
 clean:
 	rm -rf build
