@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import detector_sign  # noqa: E402
+import wrdata_files  # noqa: E402
 
 PERIOD = 100e-9
 VDD = 1.2
@@ -73,18 +74,11 @@ def test_missing_reset_fails():
 
 
 def write(path, data):
-    columns = []
-    for name in detector_sign.COLUMNS:
-        columns += [data["time"], data[name]]
-    np.savetxt(path, np.column_stack(columns))
+    wrdata_files.write(path, data, detector_sign.COLUMNS)
 
 
 def run_main(monkeypatch, folder, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(sys, "argv", ["detector_sign.py"])
-    detector_sign.main()
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return {name: float(value) for name, value in lines.items()}
+    return wrdata_files.figures(detector_sign.main, ["detector_sign.py"], folder, monkeypatch, capsys)
 
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import frontend_skew  # noqa: E402
+import wrdata_files  # noqa: E402
 
 PERIOD = 100e-9
 FIN = 4.9e6
@@ -70,18 +71,11 @@ def test_too_few_cycles_fail():
 
 
 def write(path, data):
-    columns = []
-    for name in frontend_skew.COLUMNS:
-        columns += [data["time"], data[name]]
-    np.savetxt(path, np.column_stack(columns))
+    wrdata_files.write(path, data, frontend_skew.COLUMNS)
 
 
 def run_main(monkeypatch, folder, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(sys, "argv", ["frontend_skew.py", "--fin", str(FIN), "--skip", "40e-9"])
-    frontend_skew.main()
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return {name: float(value) for name, value in lines.items()}
+    return wrdata_files.figures(frontend_skew.main, ["frontend_skew.py", "--fin", str(FIN), "--skip", "40e-9"], folder, monkeypatch, capsys)
 
 
 def test_main_prints_the_skew(tmp_path, monkeypatch, capsys):

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import settle  # noqa: E402
+import wrdata_files  # noqa: E402
 
 VDD = 1.2
 VREF = 0.6
@@ -72,20 +73,13 @@ def test_short_run_fails():
 
 
 def write(path, data):
-    columns = []
-    for name in settle.COLUMNS:
-        columns += [data["time"], data[name]]
-    np.savetxt(path, np.column_stack(columns))
+    wrdata_files.write(path, data, settle.COLUMNS)
 
 
 def test_main(tmp_path, monkeypatch, capsys):
     write(tmp_path / "settle_short.txt", synthetic(100e-9, [0, -2e-4, 0, 0], cm_offset=5e-3))
     write(tmp_path / "settle_final.txt", synthetic(250e-9, []))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(sys, "argv", ["settle.py", "400e-9", "1000e-9"])
-    settle.main()
-    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    figures = wrdata_files.figures(settle.main, ["settle.py", "400e-9", "1000e-9"], tmp_path, monkeypatch, capsys)
     assert figures["error_pct"] == pytest.approx(0.02, rel=1e-3)
     assert figures["out_cm_error_mv"] == pytest.approx(5.0, rel=1e-3)
 
