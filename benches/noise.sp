@@ -48,9 +48,23 @@ Xnextp voutp vcm cap_cmim w=18.2u l=18.2u
 Xnextn voutn vcm cap_cmim w=18.2u l=18.2u
 Xdetp voutp vcm cap_cmim w=14.09u l=14.09u
 Xdetn voutn vcm cap_cmim w=14.09u l=14.09u
-* estimated trim bridge load on the summing nodes
-Cbridgep xp 0 50f
-Cbridgen xn 0 50f
+* estimated trim array loads, one per side: 0.3 pF of units and switch junctions on each bottom plate,
+* and the 7 fF bridge capacitor in series with the units (half on each bottom plate) to the summing node
+Cu1p c1p 0 0.3p
+Cu2p c2p 0 0.3p
+Cbxp xp bridgep 7f
+Cbap bridgep c1p 150f
+Cbbp bridgep c2p 150f
+Cwbp bridgep 0 20f
+Cu1n c1n 0 0.3p
+Cu2n c2n 0 0.3p
+Cbxn xn bridgen 7f
+Cban bridgen c1n 150f
+Cbbn bridgen c2n 150f
+Cwbn bridgen 0 20f
+* DC path for the floating bridge nodes only
+Rbdp bridgep vcm 1e9 noisy=0
+Rbdn bridgen vcm 1e9 noisy=0
 
 * one 1 pF capacitor alone, to read the corner's capacitor value, and the temperature
 Xcref cref 0 cap_cmim w=25.76u l=25.76u
