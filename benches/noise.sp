@@ -1,4 +1,4 @@
-* titrim input-referred noise, amplify phase from .noise plus sampling kT/C
+* titrim input-referred noise: the sampled charge in p1 and the amplify phase in p2, both from .noise
 
 * supplies, references and bias; the reference buffer's noise is not the stage's
 Vsupply vdd 0 {vdd}
@@ -15,7 +15,9 @@ Ibias vdd ibias 20u
 * detector OTA bias diode as the load of ibias_det
 Xdetdiode ibias_det ibias_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
-* amplify-phase control levels: s = 0 (C1 in feedback), D = 0 (C2 to vcm)
+* amplify phase (p2)
+
+* control levels: s = 0 (C1 in feedback), D = 0 (C2 to vcm)
 Rhi hi vdd 100 noisy=0
 Rlo lo 0 100 noisy=0
 Xmdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm lo
@@ -66,6 +68,74 @@ Cwbn bridgen 0 20f
 Rbdp bridgep vcm 1e9 noisy=0
 Rbdn bridgen vcm 1e9 noisy=0
 
+
+* sampling phase (p1)
+* A second copy of the stage, on its own references and bias so that no noise passes between the two.
+* The bottom plates track the input through their bootstrapped switches, the summing nodes sit at vcm
+* through the boosted release switches, and the OTA is in reset, off the summing nodes.
+Vcm1_src vcm1_s 0 {vcm}
+Rcm1 vcm1_s vcm1 100 noisy=0
+Ccm1 vcm1 0 1n
+Vrefp1_src vrefp1_s 0 {vrefp}
+Vrefn1_src vrefn1_s 0 {vrefn}
+Rrefp1 vrefp1_s vrefp1 100 noisy=0
+Rrefn1 vrefn1_s vrefn1 100 noisy=0
+Crefp1 vrefp1 0 1n
+Crefn1 vrefn1 0 1n
+Ibias1 vdd ibias1 20u
+Xdetdiode1 ibias1_det ibias1_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* input at mid-scale from the driver's 100 ohm. Keep its noise on: a noiseless part of the sampling
+* path's resistance would take its share out of the sampled kT/C.
+Vinp1_src vinp1_s 0 {vcm}
+Vinn1_src vinn1_s 0 {vcm}
+Rinp1 vinp1_s vinp1 100
+Rinn1 vinn1_s vinn1 100
+
+Xb1p vinp1 c1p1 hi lo vdd 0 titrim_bootstrap scale=1
+Xb2p vinp1 c2p1 hi lo vdd 0 titrim_bootstrap scale=1
+Xb1n vinn1 c1n1 hi lo vdd 0 titrim_bootstrap scale=1
+Xb2n vinn1 c2n1 hi lo vdd 0 titrim_bootstrap scale=1
+Xboost hi lo vcm1 rel1 vdd 0 titrim_booster
+* A DC solution cannot hold the charge that the boost capacitors carry in p1, so a noiseless source across
+* each one stands for it: vdd, as each capacitor is charged while its phase is low.
+Vboot1p xb1p.top xb1p.bottom dc {vdd}
+Vboot2p xb2p.top xb2p.bottom dc {vdd}
+Vboot1n xb1n.top xb1n.bottom dc {vdd}
+Vboot2n xb2n.top xb2n.bottom dc {vdd}
+Vboostrel xboost.top xboost.bottom dc {vdd}
+
+* every feedback and DAC switch open
+Xmdac1 c1p1 c2p1 c1n1 c2n1 xp1 xn1 voutp1 voutn1 vrefp1 vrefn1 vcm1 rel1
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi vdd 0 titrim_mdac
+Xota1 xn1 xp1 voutp1 voutn1 vcmfb1 ibias1 ibias1_det vdd 0 vcmref1 hi lo titrim_ota
+Xcmfb1 voutp1 voutn1 vcm1 vcmfb1 hi lo lo hi vdd 0 vcmref1 titrim_cmfb
+
+Xnextp1 voutp1 vcm1 cap_cmim w=18.2u l=18.2u
+Xnextn1 voutn1 vcm1 cap_cmim w=18.2u l=18.2u
+Xdetp1 voutp1 vcm1 cap_cmim w=14.09u l=14.09u
+Xdetn1 voutn1 vcm1 cap_cmim w=14.09u l=14.09u
+Cu1p1 c1p1 0 0.3p
+Cu2p1 c2p1 0 0.3p
+Cbxp1 xp1 bridgep1 7f
+Cbap1 bridgep1 c1p1 150f
+Cbbp1 bridgep1 c2p1 150f
+Cwbp1 bridgep1 0 20f
+Cu1n1 c1n1 0 0.3p
+Cu2n1 c2n1 0 0.3p
+Cbxn1 xn1 bridgen1 7f
+Cban1 bridgen1 c1n1 150f
+Cbbn1 bridgen1 c2n1 150f
+Cwbn1 bridgen1 0 20f
+Rbdp1 bridgep1 vcm1 1e9 noisy=0
+Rbdn1 bridgen1 vcm1 1e9 noisy=0
+
+* Sampled charge, referred to the input: the p2 residue is -Q/C1 and its signal gain is (C1 + C2)/C1,
+* so each side's input-referred sample is (vc1 + vc2)/2 - vx (1 + Cp/(C1 + C2)). The parasitic
+* ratio is set in the control section from the operating point. This source senses only.
+.param cpratio=0.1
+Esample sample 0 vol='(v(c1p1) + v(c2p1) - v(c1n1) - v(c2n1))/2 - (1 + cpratio)*(v(xp1) - v(xn1))'
+
 * one 1 pF capacitor alone, to read the corner's capacitor value, and the temperature
 Xcref cref 0 cap_cmim w=25.76u l=25.76u
 Vcref cref 0 dc 0 ac 1
@@ -75,30 +145,37 @@ Btemp celsius 0 v=temper
 set num_threads=1
 set sqrnoise
 
-* amplify phase: total differential output noise over frequency, divided by the gain of 2
-noise v(voutp,voutn) vcref dec 20 1k 10g
-setplot noise2
-let ota_uv = 1e6*sqrt(onoise_total)/2
-set ota_uv = "$&ota_uv"
-
-* capacitor value and summing-node parasitic at this corner:
-* input device, junctions of the vcm and reset switches, 50 fF trim bridge and 30 fF wiring
+* summing-node parasitic of the p1 copy: input device, release switch junction, 30 fF wiring
+* and the trim bridge's share to ground
 op
-let csw = @n.xmdac.xtpn.nsg13_lv_nmos[cdd] + @n.xmdac.xtpp.nsg13_lv_pmos[cdd] + @n.xmdac.xrpxn.nsg13_lv_nmos[css] + @n.xmdac.xrpxp.nsg13_lv_pmos[css]
-let cpar = @n.xota.x1a.nsg13_lv_nmos[cgg] + csw + 80f
-set cpar = "$&cpar"
-let kt = 1.380649e-23*(273.15 + v(celsius))
-set kt = "$&kt"
 ac lin 1 1meg 1meg
 let cunit = mag(i(vcref))/(2*pi*1e6)
-let ctot = 2*cunit + $cpar
+setplot op1
+let cpar = @n.xota1.x1a.nsg13_lv_nmos[cgg] + @n.xmdac1.xtpn.nsg13_lv_nmos[cdd] + 30f + 7f*20/327
+let ratio = cpar/(2*ac1.cunit)
+alterparam cpratio = $&ratio
+reset
 
-* differential sampling noise of both sides, referred to the input
-let ktc_uv = 1e6*sqrt(2*$kt*ctot/(2*cunit)^2)
-let ota_uv = $ota_uv
-let vin_rms_uv = sqrt(ota_uv^2 + ktc_uv^2)
-let cpar_ff = $cpar*1e15
-let cunit_ff = cunit*1e15
-print cunit_ff cpar_ff ktc_uv ota_uv vin_rms_uv
+* Sampled part, 1 kHz to 100 GHz. Opening the release switch freezes the summing-node charge over its
+* whole bandwidth, and the switch networks' poles reach a few GHz, so the band runs well beyond them.
+noise v(sample) vcref dec 20 1k 100g
+setplot noise2
+let sampled_uv = 1e6*sqrt(onoise_total)
+set sampled_uv = "$&sampled_uv"
+
+* Amplify phase, 1 kHz to 10 GHz, the differential output divided by the stage gain of 2. The OTA is not
+* auto-zeroed, so its flicker noise stays in every sample; below 1 kHz it drifts more slowly than the
+* trim loop's 4096-cycle window, which sees it as offset. The closed loop has no pole above a few GHz.
+noise v(voutp,voutn) vcref dec 20 1k 10g
+setplot noise4
+let amplify_uv = 1e6*sqrt(onoise_total)/2
+set amplify_uv = "$&amplify_uv"
+
+let sampled_uv = $sampled_uv
+let amplify_uv = $amplify_uv
+let vin_rms_uv = sqrt(sampled_uv^2 + amplify_uv^2)
+let cpar_ff = 1e15*op1.cpar
+let cunit_ff = 1e15*ac1.cunit
+print cunit_ff cpar_ff sampled_uv amplify_uv vin_rms_uv
 .endc
 .end
