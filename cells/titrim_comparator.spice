@@ -36,4 +36,15 @@ xbufy b y vdd vss sg13g2_inv_1
 * a rises when inp wins, which sets outp
 xsetp outp b outn vdd vss sg13g2_nor2_1
 xsetn outn a outp vdd vss sg13g2_nor2_1
+
+* estimated wire loads
+Cw_p p vss 1f
+Cw_tail tail vss 1f
+Cw_q q vss 1f
+Cw_x x vss 1f
+Cw_y y vss 1f
+Cw_a a vss 1f
+Cw_b b vss 1f
+Cw_outp outp vss 3f
+Cw_outn outn vss 3f
 .ends titrim_comparator

@@ -149,4 +149,52 @@ xqcmp qcp qcn ovrlo ovrlon lat lat_n vdd vss titrim_comparator
 
 * over-range flag
 xovr ovr ovrhi ovrlo vdd vss sg13g2_or2_1
+
+* estimated wire loads
+Cw_latslow latslow vss 2f
+Cw_latdly latdly vss 2f
+Cw_resetn resetn vss 2f
+Cw_resettop resettop vss 2f
+Cw_resetbotn resetbotn vss 2f
+Cw_resetbot resetbot vss 2f
+Cw_pbias pbias vss 2f
+Cw_refp refp vss 2f
+Cw_refn refn vss 2f
+Cw_hbp hbp vss 2f
+Cw_hgp hgp vss 2f
+Cw_hbn hbn vss 2f
+Cw_hgn hgn vss 2f
+Cw_hcn hcn vss 2f
+Cw_htail htail vss 2f
+Cw_hcp hcp vss 2f
+Cw_hin hin vss 2f
+Cw_lbp lbp vss 2f
+Cw_lgp lgp vss 2f
+Cw_lbn lbn vss 2f
+Cw_lgn lgn vss 2f
+Cw_lcn lcn vss 2f
+Cw_ltail ltail vss 2f
+Cw_lcp lcp vss 2f
+Cw_lon lon vss 2f
+Cw_obp obp vss 2f
+Cw_ogp ogp vss 2f
+Cw_obn obn vss 2f
+Cw_ogn ogn vss 2f
+Cw_ocn ocn vss 2f
+Cw_otail otail vss 2f
+Cw_ocp ocp vss 2f
+Cw_ovrhi ovrhi vss 2f
+Cw_ovrhin ovrhin vss 2f
+Cw_qbp qbp vss 2f
+Cw_qgp qgp vss 2f
+Cw_qbn qbn vss 2f
+Cw_qgn qgn vss 2f
+Cw_qcn qcn vss 2f
+Cw_qtail qtail vss 2f
+Cw_qcp qcp vss 2f
+Cw_ovrlo ovrlo vss 2f
+Cw_ovrlon ovrlon vss 2f
+Cw_d_hi d_hi vss 5f
+Cw_d_lo d_lo vss 5f
+Cw_ovr ovr vss 5f
 .ends titrim_subadc

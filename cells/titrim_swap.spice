@@ -65,4 +65,48 @@ xbl2 l2 l2_n vdd vss sg13g2_inv_2
 * The swap rule holds s = 1 for D = 0, so C2 never goes to vcm. z2 is driven off for good.
 xbz2n z2_n vss vdd vss sg13g2_inv_2
 xbz2 z2 z2_n vdd vss sg13g2_inv_2
+
+* estimated wire loads
+Cw_dhin dhin vss 1f
+Cw_dlon dlon vss 1f
+Cw_pnn pnn vss 1f
+Cw_hi hi vss 1f
+Cw_lo lo vss 1f
+Cw_selh1 selh1 vss 1f
+Cw_sell1 sell1 vss 1f
+Cw_selz1 selz1 vss 1f
+Cw_selh2 selh2 vss 1f
+Cw_sell2 sell2 vss 1f
+Cw_self2 self2 vss 1f
+Cw_self1 self1 vss 1f
+Cw_enf1 enf1 vss 1f
+Cw_pref1 pref1 vss 1f
+Cw_enh1 enh1 vss 1f
+Cw_preh1 preh1 vss 1f
+Cw_enl1 enl1 vss 1f
+Cw_prel1 prel1 vss 1f
+Cw_enz1 enz1 vss 1f
+Cw_prez1 prez1 vss 1f
+Cw_enf2 enf2 vss 1f
+Cw_pref2 pref2 vss 1f
+Cw_enh2 enh2 vss 1f
+Cw_preh2 preh2 vss 1f
+Cw_enl2 enl2 vss 1f
+Cw_prel2 prel2 vss 1f
+Cw_f1 f1 vss 10f
+Cw_f1_n f1_n vss 10f
+Cw_f2 f2 vss 10f
+Cw_f2_n f2_n vss 10f
+Cw_h1 h1 vss 10f
+Cw_h1_n h1_n vss 10f
+Cw_l1 l1 vss 10f
+Cw_l1_n l1_n vss 10f
+Cw_z1 z1 vss 10f
+Cw_z1_n z1_n vss 10f
+Cw_h2 h2 vss 10f
+Cw_h2_n h2_n vss 10f
+Cw_l2 l2 vss 10f
+Cw_l2_n l2_n vss 10f
+Cw_z2 z2 vss 10f
+Cw_z2_n z2_n vss 10f
 .ends titrim_swap
