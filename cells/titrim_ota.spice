@@ -42,9 +42,9 @@ Xcrs crs vss vss rppd w=2u l=75u
 Xcrc vcmref vss cap_cmim w=18u l=18u $ holds the reference against the CMFB's switch charge
 
 * first stage
-* Keep the fixed folding current below the NMOS sink plus input current. With the input pair off and the
-* common-mode current cut, the first-stage outputs then fall and the OTA outputs rise, so the
-* amplifier cannot hold a state with its summing nodes low and its input pair off.
+* The fixed folding current (290 uA) exceeds the NMOS sink's 125 uA. With the input pair off, the
+* first-stage outputs rise and the OTA outputs fall, so the amplifier can hold a state with its summing
+* nodes low and its input pair off unless the release switches return the summing nodes to vcm in p1.
 Xtail tail ibias vss vss sg13_lv_nmos w=455u l=2u ng=91 ad=66.7p as=66.7p pd=486.7u ps=486.7u $ tail, mirror of the master diode
 X1a d1a inp tail vss sg13_lv_nmos w=120u l=0.3u ng=12 ad=17.4p as=20.3p pd=123.5u ps=144.1u $ gm/Id near 18 gives 3.7 to 4.4 mS
 X1b d1b inn tail vss sg13_lv_nmos w=120u l=0.3u ng=12 ad=17.4p as=20.3p pd=123.5u ps=144.1u $ input pair
