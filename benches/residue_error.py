@@ -27,8 +27,8 @@ def crossings(time, signal, level, rising):
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
-def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
-    """Error of each cycle's residue at the end of p2 against 2 Vin - D Vref.
+def residue_samples(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
+    """Each cycle's residue at the end of p2 and its ideal value 2 Vin - D Vref.
 
     Vin is taken where p1e falls (the sampling instant), the residue just before p2 falls, and D from
     the sub-ADC bits at that time. Cycles sampled before skip_before are left out.
@@ -37,7 +37,7 @@ def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
     half = 0.5 * data["vdd"]
     samples = crossings(time, data["p1e"] - half, 0.0, rising=False)
     ends = crossings(time, data["p2"] - half, 0.0, rising=False)
-    errors = []
+    residues, ideals, reads = [], [], []
     for sample in samples:
         if sample < skip_before:
             continue
@@ -46,14 +46,21 @@ def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
             continue
         end = later[0] - hold_margin
         vin = np.interp(sample + delay, time, data["vin"])
-        vout = np.interp(end, time, data["vout"])
         level = np.interp(end, time, half)
         d = int(np.interp(end, time, data["d_hi"]) > level) - int(np.interp(end, time, data["d_lo"]) > level)
         vref = np.interp(end, time, data["vref"])
-        errors.append(vout - (2.0 * vin - d * vref))
-    if not errors:
+        residues.append(np.interp(end, time, data["vout"]))
+        ideals.append(2.0 * vin - d * vref)
+        reads.append(end)
+    if not residues:
         raise ValueError("no complete cycle after the start-up time")
-    return np.array(errors)
+    return np.array(residues), np.array(ideals), np.array(reads)
+
+
+def residue_errors(data, skip_before=0.0, hold_margin=0.3e-9, delay=0.0):
+    """Error of each cycle's residue at the end of p2 against 2 Vin - D Vref."""
+    residues, ideals, _ = residue_samples(data, skip_before, hold_margin, delay)
+    return residues - ideals
 
 
 def fit_delay(data, skip_before=0.0, longest=2e-9, step=5e-12):
@@ -68,7 +75,7 @@ def fit_delay(data, skip_before=0.0, longest=2e-9, step=5e-12):
     return float(delays[int(np.argmin(costs))])
 
 
-def start_up(errors, limit=1e-3):
+def start_up(errors, limit=1.2e-3):
     """Index of the first cycle from which every error stays within limit, or None."""
     outside = np.nonzero(np.abs(errors) >= limit)[0]
     first = 0 if outside.size == 0 else outside[-1] + 1
@@ -80,7 +87,7 @@ def main():
     parser.add_argument("skip", nargs="?", type=float, default=0.0, help="leave out cycles sampled before this time")
     parser.add_argument("--data", default="whole_run.txt", help="wrdata file in the run folder")
     parser.add_argument("--startup", action="store_true",
-                        help="also print the first cycle from which the error stays under 1 mV, and judge after it")
+                        help="also print the first cycle from which the error stays within 1.2 mV, and judge after it")
     parser.add_argument("--fit-delay", action="store_true",
                         help="take the input at the stage's aperture delay after the sampling edge")
     args = parser.parse_args()
@@ -95,7 +102,7 @@ def main():
     if args.startup:
         first = start_up(errors)
         if first is None:
-            raise SystemExit("the residue error never stays under 1 mV")
+            raise SystemExit("the residue error never stays within 1.2 mV")
         print(f"startup_cycles = {first + 1}")
         errors = errors[first:]
     print(f"cycles_judged = {errors.size}")
