@@ -5,7 +5,8 @@
 
 .include $ROOT/benches/whole_fixture.inc
 
-* KLU at reltol 1e-3 halves the CPU of this run against Sparse at 1e-4, for a residue error within 15 uV
+* KLU at reltol 1e-3 took 6.2 CPU-minutes at tt against 14.4 at reltol 1e-4, with residue errors of
+* 0.376 and 0.407 mV and aperture delays of -0.445 and -0.440 ns
 .options klu reltol=1e-3
 
 * full-scale sine, phased so that samples 4 and 9 fall on its peaks
