@@ -279,3 +279,35 @@ The comp_offset bench first capped the time step at 50 ps, so one sample took ov
 ``pwl()`` kept its last slope past its end and drove the input to 2.6 V. With ramped supplies, lat and p2 got
 one extra rising edge, which shifted the edge counts of the measurements by one. The bench now steps at 1 ns
 with a 10 ns maximum, ends its input with a flat point and counts edges after the ramp.
+
+Flat loop gain with cascode compensation
+----------------------------------------
+
+The first OTA with its Miller capacitor returned to the NMOS cascode source (Ahuja compensation) showed a
+loop gain flat near 0 dB from 60 to 250 MHz, and the phase margin went negative at ss_1v08_0c (ota_ac). The
+plateau sits near beta times the input pair's gm over the cascode's gm. It cleared once the NMOS cascode was
+widened to 360/0.5 um, which lowers the plateau by the cascode's larger gm.
+
+Common-mode replica off by tens of millivolts
+---------------------------------------------
+
+The tenth-scale replica that sets the CMFB reference first sat 25 to 76 mV away from the folding node it
+copies. Its 1.5 um fingers against the main devices' 7.5 um shifted Vgs by 29 mV, and a replica cascode left
+its PMOS mirror in triode at ss. The replica now uses the main devices' finger widths, has no cascode, and
+carries a 1.5% width trim for the difference in drain voltage.
+
+Sampled noise read low through a noiseless source
+-------------------------------------------------
+
+A noiseless 100 ohm input resistor in the noise bench removed part of the sampled kT/C and read 56 uV instead
+of 73 uV at tt and 85 C. The input resistors of the p1 configuration now keep their noise, and the sampled
+part agrees with kT(C1 + C2 + Cp).
+
+Stage dead where the booster did not boost
+------------------------------------------
+
+With the fixed folding current (290 uA per side) above the NMOS sinks (125 uA), the OTA can hold a state with
+its input pair off when its summing nodes are low and nothing resets them. At ss_1v08_0c the first-cut
+titrim_booster left its output near 0 V in p1 (1.04 V at ss_1v08_85c), so the release switches never reset
+the summing nodes, and settle read 14% at ss_1v08_0c and 1.39% at ss_1v08_85c. The booster must lift the
+release gates at every corner, and the stage's start-up from a cold supply is checked by the startup bench.
