@@ -5,6 +5,9 @@
 
 .include $ROOT/benches/whole_fixture.inc
 
+* KLU at reltol 1e-3, as whole_run, which it matched there within 0.03 mV of residue error
+.options klu reltol=1e-3
+
 * full-scale sine from the input driver
 vip vip_src 0 sin({vcm} 0.3 {fin} 0 0 0)
 rip vip_src vinp 50
