@@ -31,8 +31,8 @@ xb1p vinp c1p p1 p1_n avdd vss titrim_bootstrap scale=1
 xb2p vinp c2p p1 p1_n avdd vss titrim_bootstrap scale=1
 xb1n vinn c1n p1 p1_n avdd vss titrim_bootstrap scale=1
 xb2n vinn c2n p1 p1_n avdd vss titrim_bootstrap scale=1
-xbdp vinp vsp p1 p1_n avdd vss titrim_bootstrap scale=0.6
-xbdn vinn vsn p1 p1_n avdd vss titrim_bootstrap scale=0.6
+xbdp vinp vsp p1 p1_n avdd vss titrim_bootstrap scale=0.7
+xbdn vinn vsn p1 p1_n avdd vss titrim_bootstrap scale=0.7
 xboost p1e p1e_n vcm rel avdd vss titrim_booster
 
 * sub-ADC and swap decode
@@ -86,8 +86,8 @@ xtrimn c1n c2n xn
 + avdd vss titrim_trim
 
 * polarity detector
-xdet vsp vsn voutp voutn vrefp vrefn vcm d_hi d_lo pn_buf
-+ p1 p1_n p1e p1e_n p2 p2_n dlat dlat_n wrst wrst_n ibias_det det_bit avdd vss titrim_detector
+xdet vsp vsn voutp voutn vrefp vrefn vcm rel d_hi d_lo pn_buf
++ p1 p1_n p2 p2_n dlat dlat_n wrst wrst_n ibias_det det_bit avdd vss titrim_detector
 
 * estimated wire loads
 cwxp xp vss 30f

@@ -1,6 +1,6 @@
 * Signal-subtracting incremental delta-sigma polarity detector
-.subckt titrim_detector vsp vsn voutp voutn vrefp vrefn vcm d_hi d_lo pn
-+ p1 p1_n p1e p1e_n p2 p2_n dlat dlat_n wrst wrst_n ibias det_bit vdd vss
+.subckt titrim_detector binp binn voutp voutn vrefp vrefn vcm rel d_hi d_lo pn
++ p1 p1_n p2 p2_n dlat dlat_n wrst wrst_n ibias det_bit vdd vss
 
 * Sampling capacitors, 300 fF units; top plates (PLUS) on the summing side
 xcin1p tp binp cap_cmim w=14.1u l=14.1u
@@ -12,22 +12,8 @@ xcin2n tn binn cap_cmim w=14.1u l=14.1u
 xcresn tn bresn cap_cmim w=14.1u l=14.1u
 xcdacn tn bdacn cap_cmim w=14.1u l=14.1u
 
-* Input capacitors track vs in p1, released by p1e at the top plate. The series
-* resistors bring the tracking lag near that of C1 and C2 (0.9 ns); the wide gates
-* keep the lag that varies with corner and input level small beside them
-xrinp vsp vsr vss rppd w=1u l=1.7u
-* 470 ohm: the lag without it is 0.34 ns at tt and 1.1 ns at ss_1v08_0c; this
-* centres it on 0.9 ns across the corners
-xrinn vsn vsrn vss rppd w=1u l=1.7u
-* as xrinp
-xsinpn vsr p1 binp vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=19.2u ps=25.7u
-* wide: a 1.08 V gate is nearly off at mid-rail at ss, and its lag there must stay small
-xsinpp vsr p1_n binp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=4.64p as=5.8p pd=36.6u ps=42.9u
-* PMOS half of the transmission gate, for the upper part of the 0.3 to 0.9 V range
-xsinnn vsrn p1 binn vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=19.2u ps=25.7u
-* as xsinpn
-xsinnp vsrn p1_n binn vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=4.64p as=5.8p pd=36.6u ps=42.9u
-* as xsinpp
+* Input capacitors: their bottom plates (binp, binn) are driven in p1 by their own bootstrapped
+* switches outside this cell, and their top plates are released by the boosted switches below.
 xsinsn binp p2 binn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u
 * p2 short between the sides gives -2 Vin without a mid-rail reference. Wide: the
 * short settles at 0.6 V, where both halves of a gate are nearly off at ss and 1.08 V
@@ -55,6 +41,10 @@ xsresc_n bresp p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.
 * swing into the next cycle's common-mode charge and walked the integrator input up
 xsresc_p bresp p1_n vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * PMOS half; both halves are weak at 0.6 V and 1.08 V, and 600 fF still settle in p1
+xsrescn_n bresn p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* n side to vcm as well: a clamp on one side only injected its charge into one top plate as p1 fell
+xsrescn_p bresn p1_n vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* PMOS half
 
 * DAC capacitors: at vcm in p1, D*Vref in p2, left floating for D = 0
 xsdacs_n bdacp p1 bdacn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -64,6 +54,10 @@ xsdacs_p bdacp p1_n bdacn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p p
 xsdacc_n bdacp p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * shorted plates to vcm, as for the residue capacitors
 xsdacc_p bdacp p1_n vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* PMOS half
+xsdaccn_n bdacn p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* n side to vcm, as for the residue capacitors
+xsdaccn_p bdacn p1_n vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * PMOS half
 xsdhi refhi p2_n vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * shared p2 gate to vrefp, 0.9 V passes well through a PMOS
@@ -86,12 +80,11 @@ xidlp d_lo_n d_lo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.
 xidln d_lo_n d_lo vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * minimum inverter
 
-* Top-plate reset to vrefn, the integrator's input common mode
-xstp tp p1e vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* opens first and sets the sampling instant; wide, since the input current through
-* it while tracking adds its resistance times 600 fF to the sampling lag
-xstn tn p1e vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* as xstp
+* Top-plate release to vcm, gated by the boosted rel line
+xrelp tp rel vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u
+* half the MDAC's summing-node switch for about half its node capacitance, so both release at the same time constant
+xreln tn rel vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u
+* as xrelp
 
 * Feedback: one flying capacitor charged in p1 to +-(vrefp - vrefn) by the last
 * decision (forced positive during wrst), then put between the top plates in p2
@@ -123,18 +116,32 @@ xftb_n fbdrv p1 fb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1
 * p1 gate of B
 xftb_p fbdrv p1_n fb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * PMOS half
+* The top plates sit at vcm in p2, where a lone NMOS at 1.08 V measures hundreds of kilohms,
+* so every switch on the integrator side is a transmission gate
 xfpa fa p2 fa2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* p2 gate of A, near 0.3 V in p2
+* p2 gate of A
+xfpap fa p2_n fa2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xfpb fb p2 fb2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * p2 gate of B
+xfpbp fb p2_n fb2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xfs1 fa2 pn tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * PN swap of the feedback, static in p2
+xfs1p fa2 pn_n tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xfs2 fb2 pn tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * PN swap
+xfs2p fb2 pn_n tn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xfs3 fa2 pn_n tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * PN swap
+xfs3p fa2 pn tn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xfs4 fb2 pn_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * PN swap
+xfs4p fb2 pn tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xipn_p pn_n pn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * minimum inverter
 xipn_n pn_n pn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -143,23 +150,40 @@ xipn_n pn_n pn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1
 * Integrator: top plates join the amplifier inputs in p2. PN swaps both ends
 * of the integrating capacitors (x, y), which chops the amplifier, its
 * switches and everything switched at its inputs by PN as well
-xsp2p tp p2 ai1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* carries the whole sampled charge; 0.3 V node, so NMOS
-xsp2n tn p2 ai2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsp2p tp p2 ai1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* carries the whole sampled charge
+xsp2pp tp p2_n ai1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* PMOS half
+xsp2n tn p2 ai2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * as xsp2p
-xsw1 ai1 pn w1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsp2np tn p2_n ai2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* PMOS half
+xsw1 ai1 pn w1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * input swap, changes only in p1
-xsw2 ai2 pn w2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsw1p ai1 pn_n w1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* PMOS half
+xsw2 ai2 pn w2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * input swap
-xsw3 ai1 pn_n w2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsw2p ai2 pn_n w2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* PMOS half
+xsw3 ai1 pn_n w2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * input swap
-xsw4 ai2 pn_n w1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsw3p ai1 pn w2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* PMOS half
+xsw4 ai2 pn_n w1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * input swap
-xsx1 w1 p2 x1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xsw4p ai2 pn w1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* PMOS half
+xsx1 w1 p2 x1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * x floats in p1, so an overlap of the swap gates as PN changes cannot share
-* charge between x1 and x2; small, since its charge lands after the swap
-xsx2 w2 p2 x2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* charge between x1 and x2. Its charge lands after the swap, but at vcm and 1.08 V a narrower gate put a
+* pole of the integrator loop near its unity gain
+xsx1p w1 p2_n x1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half, equal charge to the NMOS half's
+xsx2 w2 p2 x2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * matches xsx1
+xsx2p w2 p2_n x2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* matches xsx1p
 xota ai2 ai1 ao1 ao2 ibias vdd vss vcm titrim_det_ota
 xso1n ao1 p2 ao1b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * output p2 gate: y floats in p1 with x, so nothing in p1 reaches the stored charge
@@ -189,12 +213,18 @@ xci1 x1 y1 cap_cmim w=14.1u l=14.1u
 xci2 x2 y2 cap_cmim w=14.1u l=14.1u
 
 * Window reset
-xsrx1 x1 wrst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* summing side to the reset level
-xsrx2 x2 wrst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* summing side to the reset level
+xsrx1 x1 wrst vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* summing side to vcm, the amplifier's input common mode
+xsrx1p x1 wrst_n vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
+xsrx2 x2 wrst vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* as xsrx1
+xsrx2p x2 wrst_n vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS half
 xsry y1 wrst y2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * output side shorted; y floats in p1 near vcm
+xsryp y1 wrst_n y2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* PMOS half
 
 * Decision at the end of p2; y2 above y1 means a positive running sum
 xcmp y2 y1 det_bit det_n dlat dlat_n vdd vss titrim_comparator

@@ -1,0 +1,110 @@
+titrim front end sampling skew between the MDAC and the detector input capacitors
+.param level=0.6
+.param amplitude=0.3
+
+* supply ramp, references and bias
+vsup vdd_src 0 pwl(0 0 100n {vdd})
+rsup vdd_src supply 0.5
+cdec supply 0 200p
+vrp vrp_src 0 pwl(0 0 100n {vrefp})
+rrp vrp_src ref_p 2
+crp ref_p 0 1n
+vrn vrn_src 0 pwl(0 0 100n {vrefn})
+rrn vrn_src ref_n 2
+crn ref_n 0 1n
+vcmsrc vcm_src 0 pwl(0 0 100n {vcm})
+rcm vcm_src common 2
+ccm common 0 1n
+ibias vdd_bias ibias 20u
+vbias vdd_bias 0 pwl(0 0 100n {vdd})
+
+* input from a 50 ohm source, sine on a level; vinn mirrors vinp about vcm
+* The ten releases from 350 ns on fall within 0.28 rad of the sine's crossings of its level, placed
+* symmetrically, so the fit reads the timing where the slope is steepest. The OTA's input capacitance
+* makes the MDAC's held voltage a nonlinear function of its charge, and held near the peaks a 1% change
+* of gain over the swing reads as several hundred picoseconds.
+vinp_src vip_src 0 sin({level} {amplitude} 4.9e6 35.09n)
+vinn_src vim_src 0 sin({2*vcm-level} {-amplitude} 4.9e6 35.09n)
+rinp vip_src vinp 50
+rinn vim_src vinn 50
+cwinp vinp 0 50f
+cwinn vinn 0 50f
+* sub-ADC input load (four comparator samplers)
+csadcp vinp 0 100f
+csadcn vinn 0 100f
+
+* sampling clock
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
+rclk clk_src clk 100
+vlow low 0 0
+
+xclk clk low p1 p1_n p1e p1e_n p2 p2_n lat lat_n dlat dlat_n wrst wrst_n supply 0 titrim_clkgen
+* clock loads of the blocks not in this bench (sub-ADC, CMFB, detector p2 side)
+clat lat 0 30f
+clatn lat_n 0 30f
+cp2 p2 0 150f
+cp2n p2_n 0 150f
+
+* bootstraps, one per capacitor group, and the release booster
+xb1p vinp c1p p1 p1_n supply 0 titrim_bootstrap scale=1
+xb2p vinp c2p p1 p1_n supply 0 titrim_bootstrap scale=1
+xb1n vinn c1n p1 p1_n supply 0 titrim_bootstrap scale=1
+xb2n vinn c2n p1 p1_n supply 0 titrim_bootstrap scale=1
+xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.7
+xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.7
+xboost p1e p1e_n common rel supply 0 titrim_booster
+
+* MDAC with only its z switches used: they take C1 and C2 to vcm in p2 while the summing nodes float
+xmdac c1p c2p c1n c2n xp xn voutp voutn ref_p ref_n common rel
++ low supply low supply low supply low supply p2 p2_n low supply low supply p2 p2_n supply 0 titrim_mdac
+
+* trim arrays at code 64 on the MDAC's plates (merged bench equivalent, see below)
+xtrimp c1p c2p xp supply 0 trim_load
+xtrimn c1n c2n xn supply 0 trim_load
+
+* amplifier in its p1 state; the CMFB's control node is tied to the replica's level
+xota xn xp voutp voutn vcmref ibias ibias_det supply 0 vcmref supply 0 titrim_ota
+cnext_p voutp 0 500f
+cnext_n voutn 0 500f
+
+* detector with its integrator side idle (p2 held low), so its top plates float after the release
+xdet binp binn voutp voutn ref_p ref_n common rel low low low p1 p1_n low supply low supply low supply
++ ibias_det det_bit supply 0 titrim_detector
+cwbinp binp 0 50f
+cwbinn binn 0 50f
+
+* Bench-only switches take the detector's input plates to vcm in p2, as z does for C1 and C2.
+* They are open, and add no capacitance, until p1 has fallen.
+* A smooth conductance, because an ideal switch stalled the time step at start-up.
+bholdp binp common i = v(binp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholdn binn common i = v(binn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+
+* Bench-only merged equivalent of a trim array at code 64: the bridge capacitor and 57 and 56 unit
+* switch sets (m=) load each bottom plate within 2% of the 127-unit array at tt (144 fF against 142 fF),
+* at a fifth of its simulation time.
+.subckt trim_load a b x vdd vss
+xcb x bridge cap_cmim w=2.1u l=2.1u
+cwbridge bridge vss 20f
+xcua bridge ua cap_cmim w=9.6u l=9.6u
+xnaa a vdd ua vss sg13_lv_nmos w=0.3u l=0.13u m=57 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xpaa a vss ua vdd sg13_lv_pmos w=0.3u l=0.13u m=57 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xnba b vss ua vss sg13_lv_nmos w=0.3u l=0.13u m=57 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xpba b vdd ua vdd sg13_lv_pmos w=0.3u l=0.13u m=57 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xcub bridge ub cap_cmim w=9.52u l=9.52u
+xnab a vss ub vss sg13_lv_nmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xpab a vdd ub vdd sg13_lv_pmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xnbb b vdd ub vss sg13_lv_nmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xpbb b vss ub vdd sg13_lv_pmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+.ends trim_load
+
+.option klu
+.save v(vip_src) v(vim_src) v(rel) v(p1) v(xp) v(xn) v(xdet.tp) v(xdet.tn) i(vsup)
+.tran 0.5n 1.35u
+
+.control
+set num_threads=1
+run
+rusage totaltime
+wrdata frontend_skew.txt v(vip_src)-v(vim_src) v(rel) v(p1) v(xp)-v(xn) v(xdet.tp)-v(xdet.tn)
+.endc
+.end
