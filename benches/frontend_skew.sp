@@ -74,10 +74,16 @@ cwbinp binp 0 50f
 cwbinn binn 0 50f
 
 * Bench-only switches take the detector's input plates to vcm in p2, as z does for C1 and C2.
-* They are open, and add no capacitance, until p1 has fallen.
-* A smooth conductance, because an ideal switch stalled the time step at start-up.
+* They are open, and add no capacitance, until p1 has fallen. Each is a smooth conductance, because
+* an ideal switch stalled the time step at start-up.
 bholdp binp common i = v(binp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
 bholdn binn common i = v(binn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+* Hold the residue and DAC plates at vcm in p2 as well. They float once p1 falls, and left floating they
+* carried the top plates' swing at the fall of p1 into the reading (360 ps of apparent skew at tt).
+bholdrp xdet.bresp common i = v(xdet.bresp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholdrn xdet.bresn common i = v(xdet.bresn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholddp xdet.bdacp common i = v(xdet.bdacp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholddn xdet.bdacn common i = v(xdet.bdacn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
 
 * Bench-only merged equivalent of a trim array at code 64: the bridge capacitor and 57 and 56 unit
 * switch sets (m=) load each bottom plate within 2% of the 127-unit array at tt (144 fF against 142 fF),
