@@ -16,10 +16,11 @@ def read_wrdata(path):
 
 
 def held_samples(data, skip_before=0.0, margin=2e-9):
-    """Release instants and the top-plate differences each network holds before the next p1.
+    """Release instants and what each network holds of its sample, read margin before p1 rises again.
 
-    The bench drives every sampled bottom plate to vcm once p1 has fallen, so each top-plate
-    difference then carries only the charge taken at the release. It is read margin before p1 rises again.
+    The MDAC column is the residue that the stage amplifies from its sample, and the detector column
+    is its top-plate difference once its bottom plates are at vcm. Each is the sampled input times a
+    gain of either sign, plus an offset.
     """
     time = data["time"]
     late = time >= skip_before
@@ -65,6 +66,18 @@ def delay_between(phase_early, phase_late, frequency):
     return lag / (2 * np.pi * frequency)
 
 
+def sampling_delay(phase_in, phase, frequency):
+    """Delay of a sampled sine behind the input, and the sign of its gain.
+
+    Both signs of gain are tried, and the one that leaves the delay within a quarter period is taken,
+    which is unambiguous for any network that samples within 50 ns of its release.
+    """
+    delay = delay_between(phase_in, phase, frequency)
+    if abs(delay) <= 0.25 / frequency:
+        return delay, 1
+    return delay_between(phase_in + np.pi, phase, frequency), -1
+
+
 def skew(data, frequency, skip_before=0.0, least_cycles=6, least_gain=0.2):
     """Detector sampling delay against the MDAC's, with each network's delay and gain from the input."""
     edges, mdac, detector = held_samples(data, skip_before)
@@ -73,18 +86,16 @@ def skew(data, frequency, skip_before=0.0, least_cycles=6, least_gain=0.2):
     source = np.interp(edges, data["time"], data["vin"])
     amplitude_in, phase_in, _ = sine_fit(edges, source, frequency)
     result = {"cycles": edges.size}
-    phases = {}
     for name, held in (("mdac", mdac), ("detector", detector)):
         amplitude, phase, residual = sine_fit(edges, held, frequency)
         gain = amplitude / amplitude_in
-        if not least_gain < gain < 2.0:
+        if not least_gain < gain < 4.0:
             raise ValueError(f"{name} holds {gain:.3g} of the input swing: the network does not sample")
-        # The held top-plate difference is minus the sampled input, so its phase is shifted by pi
-        phases[name] = phase
-        result[f"{name}_gain"] = gain
-        result[f"{name}_delay"] = delay_between(phase_in + np.pi, phase, frequency)
+        delay, sign = sampling_delay(phase_in, phase, frequency)
+        result[f"{name}_gain"] = sign * gain
+        result[f"{name}_delay"] = delay
         result[f"{name}_fit_residual"] = residual / amplitude
-    result["skew"] = delay_between(phases["mdac"], phases["detector"], frequency)
+    result["skew"] = result["detector_delay"] - result["mdac_delay"]
     return result
 
 

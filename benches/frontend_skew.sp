@@ -19,12 +19,12 @@ ibias vdd_bias ibias 20u
 vbias vdd_bias 0 pwl(0 0 100n {vdd})
 
 * input from a 50 ohm source, sine on a level; vinn mirrors vinp about vcm
-* The ten releases from 350 ns on fall within 0.28 rad of the sine's crossings of its level, placed
+* The eight releases from 250 ns on fall within 0.25 rad of the sine's crossings of its level, placed
 * symmetrically, so the fit reads the timing where the slope is steepest. The OTA's input capacitance
 * makes the MDAC's held voltage a nonlinear function of its charge, and held near the peaks a 1% change
 * of gain over the swing reads as several hundred picoseconds.
-vinp_src vip_src 0 sin({level} {amplitude} 4.9e6 35.09n)
-vinn_src vim_src 0 sin({2*vcm-level} {-amplitude} 4.9e6 35.09n)
+vinp_src vip_src 0 sin({level} {amplitude} 4.9e6 39.17n)
+vinn_src vim_src 0 sin({2*vcm-level} {-amplitude} 4.9e6 39.17n)
 rinp vip_src vinp 50
 rinn vim_src vinn 50
 cwinp vinp 0 50f
@@ -54,16 +54,19 @@ xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.7
 xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.7
 xboost p1e p1e_n common rel supply 0 titrim_booster
 
-* MDAC with only its z switches used: they take C1 and C2 to vcm in p2 while the summing nodes float
+* MDAC amplifying its sample in p2 with D = 0: C1 in feedback, C2 to vcm. Reading the held charge
+* at the floating summing nodes instead left the OTA's input pair fully steered, and its nonlinear
+* input capacitance scattered the reading by 1.5 mV, several picoseconds of fitted delay.
 xmdac c1p c2p c1n c2n xp xn voutp voutn ref_p ref_n common rel
-+ low supply low supply low supply low supply p2 p2_n low supply low supply p2 p2_n supply 0 titrim_mdac
++ p2 p2_n low supply low supply low supply low supply low supply low supply p2 p2_n supply 0 titrim_mdac
 
 * trim arrays at code 64 on the MDAC's plates (merged bench equivalent, see below)
 xtrimp c1p c2p xp supply 0 trim_load
 xtrimn c1n c2n xn supply 0 trim_load
 
-* amplifier in its p1 state; the CMFB's control node is tied to the replica's level
-xota xn xp voutp voutn vcmref ibias ibias_det supply 0 vcmref supply 0 titrim_ota
+* amplifier reset in p1, as in the stage, with its common-mode loop
+xota xn xp voutp voutn vcmfb ibias ibias_det supply 0 vcmref p1 p1_n titrim_ota
+xcmfb voutp voutn common vcmfb p1 p1_n p2 p2_n supply 0 vcmref titrim_cmfb
 cnext_p voutp 0 500f
 cnext_n voutn 0 500f
 
@@ -103,14 +106,15 @@ xnbb b vdd ub vss sg13_lv_nmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u 
 xpbb b vss ub vdd sg13_lv_pmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 .ends trim_load
 
-.option klu
-.save v(vip_src) v(vim_src) v(rel) v(p1) v(xp) v(xn) v(xdet.tp) v(xdet.tn) i(vsup)
-.tran 0.5n 1.35u
+* KLU at reltol 1e-3 read 6.26 ps against 6.09 ps at reltol 1e-4 (tt, full scale) in 57% of the CPU
+.option klu reltol=1e-3
+.save v(vip_src) v(vim_src) v(rel) v(p1) v(voutp) v(voutn) v(xdet.tp) v(xdet.tn) i(vsup)
+.tran 0.5n 1.02u
 
 .control
 set num_threads=1
 run
 rusage totaltime
-wrdata frontend_skew.txt v(vip_src)-v(vim_src) v(rel) v(p1) v(xp)-v(xn) v(xdet.tp)-v(xdet.tn)
+wrdata frontend_skew.txt v(vip_src)-v(vim_src) v(rel) v(p1) v(voutp)-v(voutn) v(xdet.tp)-v(xdet.tn)
 .endc
 .end

@@ -13,7 +13,7 @@ FIN = 4.9e6
 VDD = 1.2
 
 
-def synthetic(mdac_delay, detector_delay, cycles=12, amplitude=0.6, level=0.0, mdac_gain=0.8,
+def synthetic(mdac_delay, detector_delay, cycles=12, amplitude=0.6, level=0.0, mdac_gain=-0.8,
               detector_gain=0.7, detector_holds=True):
     """Waveforms of ideal samplers that take the input at the release edge less their own delay."""
     time = np.arange(0.0, PERIOD * cycles, 0.05e-9)
@@ -27,10 +27,10 @@ def synthetic(mdac_delay, detector_delay, cycles=12, amplitude=0.6, level=0.0, m
 
     def held(delay, gain, offset):
         sampled = level + amplitude * np.sin(2 * np.pi * FIN * (release - delay) + 0.3)
-        return np.where(holding, -gain * sampled + offset, 0.0)
+        return np.where(holding, gain * sampled + offset, 0.0)
 
     mdac = held(mdac_delay, mdac_gain, 2e-3)
-    detector = held(detector_delay, detector_gain, -1e-3) if detector_holds else np.zeros_like(time)
+    detector = held(detector_delay, -detector_gain, -1e-3) if detector_holds else np.zeros_like(time)
     return {"time": time, "vin": vin, "rel": rel, "p1": p1, "mdac": mdac, "detector": detector}
 
 
@@ -39,8 +39,8 @@ def test_known_skew():
     assert result["skew"] == pytest.approx(12e-12, abs=0.3e-12)
     assert result["mdac_delay"] == pytest.approx(50e-12, abs=0.3e-12)
     assert result["detector_delay"] == pytest.approx(62e-12, abs=0.3e-12)
-    assert result["mdac_gain"] == pytest.approx(0.8, rel=1e-3)
-    assert result["detector_gain"] == pytest.approx(0.7, rel=1e-3)
+    assert result["mdac_gain"] == pytest.approx(-0.8, rel=1e-3)
+    assert result["detector_gain"] == pytest.approx(-0.7, rel=1e-3)
 
 
 def test_sign_follows_the_later_network():
@@ -53,6 +53,13 @@ def test_sign_follows_the_later_network():
 def test_small_sine_on_a_level():
     data = synthetic(40e-12, 45e-12, amplitude=0.05, level=-0.6)
     assert frontend_skew.skew(data, FIN, skip_before=40e-9)["skew"] == pytest.approx(5e-12, abs=0.3e-12)
+
+
+def test_gains_of_either_sign():
+    data = synthetic(50e-12, 62e-12, mdac_gain=2.0)
+    result = frontend_skew.skew(data, FIN, skip_before=40e-9)
+    assert result["mdac_gain"] == pytest.approx(2.0, rel=1e-3)
+    assert result["skew"] == pytest.approx(12e-12, abs=0.3e-12)
 
 
 def test_no_skew():
