@@ -141,3 +141,109 @@ Second review of the plan
      - Misses DNL
      - The OTA must keep 80 dB out to 0.3 V per side at every corner.
      - ota_ac prints the lowest gain over that swing, held by the row ota_gain_swing.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read against the specification and the plan, with short runs of its noise and AC
+benches, switch-resistance sweeps and a behavioural model of the trim loop. The changed front end was then
+reviewed once more. Findings 10 to 21 continue the numbering of the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 10 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The detector sampled the input later than C1 and C2
+     - Its own 470 ohm, transmission gate and top-plate switch to vrefn gave 0.47 ns of skew at tt, and the
+       whole circuit stepped from code 32 away from the match.
+     - Misses main_window and detector_sign
+     - Scaled-copy front end. Every capacitor group has its own bootstrapped switch (``titrim_bootstrap``
+       with a ``scale`` parameter), every top plate is released to vcm by NMOS switches whose gates
+       ``titrim_booster`` lifts to about vcm + vdd, and the OTA is off the summing nodes in p1.
+     - The rows frontend_skew, frontend_skew_levels and frontend_skew_mismatch (bench frontend_skew), and
+       main_window. The near-Nyquist whole-circuit case is not built yet (pending ``nyquist_case``).
+   * - 11
+     - The MDAC's own tracking lag followed the input level
+     - The transmission gates after the shared bootstrap gave 0.1 to 1.65 ns of lag at ss_1v08_0c.
+     - Part of the main_run miss at ss_1v08_0c
+     - The per-capacitor bootstrapped switches of finding 10.
+     - main_run at every corner, frontend_skew_levels at 0.3 and 0.9 V per side, and the crossings runs.
+   * - 12
+     - The OTA added its noise to the sample, and the noise bench did not show it
+     - With the OTA holding the summing nodes in p1, a p1 ``.noise`` gave 95 to 104 uV of sampled noise
+       against 74 to 78 uV of kT/C, while the bench added the kT/C formula.
+     - The noise row read low
+     - The OTA is reset by shorting its outputs and first-stage outputs, off the summing nodes. The noise
+       bench simulates the sampled charge in the p1 configuration and the amplify phase in p2.
+     - noise at every corner, at 85 C.
+   * - 13
+     - The common-mode loop refreshed a fifth of its error per cycle at ss
+     - The CMFB's 0.5 um NMOS switches near 0.55 V measured 100 kohm to 2.7 Mohm at ss.
+     - Misses settle and main_run at ss
+     - Transmission gates on every CMFB switch and a common-mode reference from a replica of the folding
+       node.
+     - settle, main_run and cmfb_pm at every corner, and the project row out_cm (bench settle).
+   * - 14
+     - The OTA's loads set its gain at the swing ends and doubled its noise
+     - The second-stage PMOS load left saturation at 0.923 V at ss_1v08_85c (73.6 dB), and the
+       common-mode-steered folding sources added their gm to the noise.
+     - Misses ota_gain_swing and noise
+     - Wider second-stage loads, degenerated fixed folding sources, cascode compensation.
+     - ota_gain_swing, noise, power and settle.
+   * - 15
+     - Charge of the detector's switches after the PN swap
+     - The p2 switches between the swap and the integrating capacitors inject about 0.27 fC each, and 3%
+       mismatch is about 50 uV per cycle against the 5 uV budget.
+     - Misses trim_residual
+     - Measure it on the extracted detector and match by layout where needed.
+     - The detector offset row is not built yet (pending ``detector_offset``).
+   * - 16
+     - The trim logic steps on too little evidence
+     - With a threshold of 4 at 4096-cycle windows the settled code wanders two steps.
+     - trim_residual met only at the edge
+     - A threshold chosen from the model's worst residual.
+     - Not built yet (pending ``model``).
+   * - 17
+     - The first PN block after reset is not balanced
+     - pn and half[0] both reset to 1, so the first block holds 17 ones.
+     - A product mode fails after reset
+     - Reset values that balance the first block.
+     - Not built yet (pending ``reset_balance``).
+   * - 18
+     - One over-range cycle skips a 4096-cycle window
+     - Overload bursts every few thousand cycles skip almost every window.
+     - Trim stalls under echo overloads
+     - A guard finer than the window.
+     - Not built yet (pending ``overrange_guard`` and ``overrange_case``).
+   * - 19
+     - Measurements that pass when they cannot measure
+     - settle compared each residue only with its own later value, and ota_ac started its lowest gain at
+       1000 dB.
+     - A locked row can pass on a broken circuit
+     - settle holds each final value to 2 Vin - D Vref (``benches/settle.py``), ota_ac reports a failing
+       gain unless all six swing points were measured, the vote count and the skew are tested scripts
+       (``benches/detector_sign.py``, ``benches/frontend_skew.py``), and the comparator offset search has
+       a known-answer case.
+     - The tests in ``tests/``, each through the script's ``main()`` with a known answer, worst values in
+       both orders and a missing or garbled input.
+   * - 20
+     - The detector bench assumed the sampling instant
+     - It fed a residue computed for a fixed 0.9 ns lag.
+     - The detector row judged the bench, not the circuit
+     - The residue is built inside the deck from the charge the detector's own capacitors hold after the
+       release, with the detector's bootstrapped and release switches in the deck.
+     - detector_sign, and the skew rows of finding 10.
+   * - 21
+     - CI cost more than a 2-core machine can run in time
+     - The first CI took about 300 CPU-minutes.
+     - CI would stop landing
+     - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches, each checked against its
+       figures at reltol 1e-4, and a lighter skew bench.
+     - ``.ci/run`` prints each bench's CPU time and the total.
