@@ -50,8 +50,8 @@ xb1p vinp c1p p1 p1_n supply 0 titrim_bootstrap scale=1
 xb2p vinp c2p p1 p1_n supply 0 titrim_bootstrap scale=1
 xb1n vinn c1n p1 p1_n supply 0 titrim_bootstrap scale=1
 xb2n vinn c2n p1 p1_n supply 0 titrim_bootstrap scale=1
-xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.69
-xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.69
+xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.66
+xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.66
 xboost p1e p1e_n common rel supply 0 titrim_booster
 
 * MDAC with only its z switches used: they take C1 and C2 to vcm in p2 while the summing nodes float
