@@ -54,11 +54,21 @@ xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.66
 xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.66
 xboost p1e p1e_n common rel supply 0 titrim_booster
 
-* MDAC amplifying its sample in p2 with D = 0: C1 in feedback, C2 to vcm. Reading the held charge
-* at the floating summing nodes instead left the OTA's input pair fully steered, and its nonlinear
-* input capacitance scattered the reading by 1.5 mV, several picoseconds of fitted delay.
+* MDAC amplifying its sample in p2, C1 in feedback and C2 to the DAC level that keeps the residue in
+* range (D = -1 at level 0.3, 0 at 0.6, +1 at 0.9). Reading the held charge at the floating summing
+* nodes instead left the OTA's input pair fully steered, and its nonlinear input capacitance scattered
+* the reading by 1.5 mV, several picoseconds of fitted delay.
+.param dac_hi={level > 0.75 ? 1 : 0}
+.param dac_lo={level < 0.45 ? 1 : 0}
+.param dac_zero={1 - dac_hi - dac_lo}
+bh2 h2 0 v = {dac_hi} * v(p2)
+bh2n h2_n 0 v = {dac_hi} * v(p2_n) + {1 - dac_hi} * v(supply)
+bl2 l2 0 v = {dac_lo} * v(p2)
+bl2n l2_n 0 v = {dac_lo} * v(p2_n) + {1 - dac_lo} * v(supply)
+bz2 z2 0 v = {dac_zero} * v(p2)
+bz2n z2_n 0 v = {dac_zero} * v(p2_n) + {1 - dac_zero} * v(supply)
 xmdac c1p c2p c1n c2n xp xn voutp voutn ref_p ref_n common rel
-+ p2 p2_n low supply low supply low supply low supply low supply low supply p2 p2_n supply 0 titrim_mdac
++ p2 p2_n low supply low supply low supply low supply h2 h2_n l2 l2_n z2 z2_n supply 0 titrim_mdac
 
 * trim arrays at code 64 on the MDAC's plates (merged bench equivalent, see below)
 xtrimp c1p c2p xp supply 0 trim_load
