@@ -7,9 +7,9 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl stimulus test bench signoff crossings clean
+.PHONY: all setup rtl test bench signoff crossings clean
 
-all: rtl stimulus
+all: rtl
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,9 +19,6 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) benches/titrim_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/titrim_ctrl_cosim.sv $(RTL)
-
-stimulus:
-	$(PYTHON) tests/cases/detector_stimulus.py --out build/cases
 
 test:
 	$(PYTHON) -m pytest -q tests
