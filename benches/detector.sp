@@ -31,19 +31,29 @@ rinn vim_src vinn 50
 cwinp vinp 0 50f
 cwinn vinn 0 50f
 
-* clock, and the window start over the p1 of cycle 3
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
-rclk clk_src clk 100
-vws ws_src 0 pwl(0 0 280n 0 280.1n {vdd} 380n {vdd} 380.1n 0)
-rws ws_src win_start 100
-xclk clk win_start p1 p1_n p1e p1e_n p2 p2_n lat lat_n dlat dlat_n wrst wrst_n supply 0 titrim_clkgen
-* clock loads of the blocks not in this bench (MDAC, sub-ADC, CMFB)
-cp1 p1 0 300f
-cp1n p1_n 0 300f
-cp2 p2 0 150f
-cp2n p2_n 0 150f
-clat lat 0 30f
-clatn lat_n 0 30f
+* Phases from sources with the edges and gaps that clk_timing measures at tt, the window reset over the
+* p1 of cycle 3. titrim_clkgen in their place gave the same count and a 0.3 mV higher integrator peak in
+* a 32-cycle window at tt, at three times the CPU, and this bench runs 64 times in the sign-off.
+vp1 p1_s 0 pulse(0 {vdd} 1.63n 100p 100p 49.4n 100n)
+vp1n p1n_s 0 pulse({vdd} 0 1.63n 100p 100p 49.4n 100n)
+vp1e p1e_s 0 pulse(0 {vdd} 1.42n 100p 100p 48.83n 100n)
+vp1en p1en_s 0 pulse({vdd} 0 1.42n 100p 100p 48.83n 100n)
+vp2 p2_s 0 pulse(0 {vdd} 52.49n 100p 100p 47.72n 100n)
+vp2n p2n_s 0 pulse({vdd} 0 52.49n 100p 100p 47.72n 100n)
+vdl dlat_s 0 pulse(0 {vdd} 0.5n 100p 100p 49.67n 100n)
+vdln dlatn_s 0 pulse({vdd} 0 0.5n 100p 100p 49.67n 100n)
+vwr wrst_s 0 pwl(0 0 301.63n 0 301.73n {vdd} 351.13n {vdd} 351.23n 0)
+vwrn wrstn_s 0 pwl(0 {vdd} 301.63n {vdd} 301.73n 0 351.13n 0 351.23n {vdd})
+rp1 p1_s p1 100
+rp1n p1n_s p1_n 100
+rp1e p1e_s p1e 100
+rp1en p1en_s p1e_n 100
+rp2 p2_s p2 100
+rp2n p2n_s p2_n 100
+rdl dlat_s dlat 100
+rdln dlatn_s dlat_n 100
+rwr wrst_s wrst 100
+rwrn wrstn_s wrst_n 100
 * release gates of the MDAC's summing-node switches
 crelm rel 0 80f
 
@@ -122,7 +132,8 @@ vwindow window_level 0 {window}
 .csparam supply_level={vdd}
 .option klu reltol=1e-3
 .save v(det_bit) v(dlat) v(wrst) v(xdet.y1) v(xdet.y2) v(steps_level) v(window_level) i(vsup)
-.tran 1n {(window + 5)*100n}
+* steps of up to 5 ns between the edges; a 1 ns ceiling tripled the time points
+.tran 1n {(window + 5)*100n} 0 5n
 
 .control
 set num_threads=1
