@@ -132,7 +132,7 @@ vwindow window_level 0 {window}
 .csparam supply_level={vdd}
 .option klu reltol=1e-3
 .save v(det_bit) v(dlat) v(wrst) v(xdet.y1) v(xdet.y2) v(steps_level) v(window_level) i(vsup)
-* steps of up to 5 ns between the edges; a 1 ns ceiling tripled the time points
+* steps of up to 5 ns between the edges
 .tran 1n {(window + 5)*100n} 0 5n
 
 .control
