@@ -33,7 +33,8 @@ signoff: all
 # A bench's corners run one after another, because signoff sim empties the bench's folder at each run.
 # A miss there is recorded, not hidden, so a failing run still writes its lines.
 CROSSING_CORNERS := ss_1v32_0c ff_1v08_85c ss_1v08_85c_bcs ff_1v32_0c_wcs
-CROSSING_BENCHES := ota_ac cmfb_ac det_ota_ac settle clk_timing trim_step frontend_skew comp_offset detector
+# The detector's blocks are covered by det_ota_ac and frontend_skew; its own bench is a 128-cycle window.
+CROSSING_BENCHES := ota_ac cmfb_ac det_ota_ac settle clk_timing trim_step frontend_skew comp_offset
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).txt)
 
 crossings: all $(CROSSING_RUNS)
