@@ -1,0 +1,31 @@
+"""Picture of a drawn cell from its GDS, with the kit's layer colours."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    gds, png = sys.argv[1], sys.argv[2]
+    width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+    layer_properties = os.path.join(
+        os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"
+    )
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(layer_properties)
+    view.max_hier()
+    view.zoom_fit()
+
+    box = view.box()
+    height = max(1, int(width * box.height() / box.width()))
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main()

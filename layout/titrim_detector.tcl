@@ -1,0 +1,421 @@
+# titrim_detector layout, drawn with the kit's Magic device generators
+
+drc off
+snap internal
+set out [file normalize build/layout]
+file delete -force $out
+file mkdir $out
+cd $out
+load titrim_detector -silent
+box values 0 0 0 0
+
+set ports {vsp vsn voutp voutn vrefp vrefn vcm d_hi d_lo pn p1 p1_n p1e p1e_n p2 p2_n
+           dlat dlat_n wrst wrst_n ibias det_bit vdd vss}
+
+# Grid and pitches, in um
+set track_pitch 0.6
+set wire 0.26
+set device_gap 0.9
+set ring_margin 1.0
+set cap_pitch_x 17.0
+set cap_pitch_y 18.0
+
+proc snap {v} {expr {round($v * 200.0) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Wires end 0.2 um past their end points, which covers the via endcap rules
+proc vwire {layer x y1 y2} {
+    set h [expr {$::wire / 2.0}]
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $h}] [expr {$y1 - 0.2}] [expr {$x + $h}] [expr {$y2 + 0.2}]
+}
+
+proc hwire {layer y x1 x2} {
+    set h [expr {$::wire / 2.0}]
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer [expr {$x1 - 0.2}] [expr {$y - $h}] [expr {$x2 + 0.2}] [expr {$y + $h}]
+}
+
+# Terminals: {net channel kind x y}. An "up" terminal reaches its channel's
+# track on Metal2 from below, a "down" terminal on Metal4 from above.
+set terminals {}
+proc terminal {net channel kind x y} {
+    lappend ::terminals [list $net $channel $kind $x $y]
+}
+
+# MOSFETs
+# A row is {type {name w l nf drain gate source} ...}, left to right. The gate
+# contact is drawn below the channel and the drain and source strips are
+# reached from above, so gates go to the channel below the row and the
+# strips to the channel above it. With nf > 1 the even strips are drains.
+proc device_pitch {l} {expr {$l + 0.38}}
+
+proc device_width {l nf} {expr {$nf * [device_pitch $l] + 0.30}}
+
+proc mos {model name w l nf x y drain gate source row} {
+    set pitch [device_pitch $l]
+    set ox [expr {$x + $nf * $pitch / 2.0 + 0.15}]
+    set oy [expr {$y - 0.095 + $w / 2.0}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$model $name w $w l $l nf $nf guard 0 \
+        viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1 doports 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [snap $ox]um [snap $oy]um
+    identify $name
+
+    # strips to the channel above
+    set top [expr {$y + $w - 0.07 - 0.2}]
+    if {$top < $y + $w / 2.0} {set top [expr {$y + $w / 2.0}]}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$ox + ($k - $nf / 2.0) * $pitch}]
+        square via1 $sx $top $::wire
+        terminal [expr {$k % 2 ? $source : $drain}] [expr {$row + 1}] up $sx $top
+    }
+
+    # gate via stack below the device
+    set gx [expr {$ox + (0.5 - $nf / 2.0) * $pitch}]
+    set gy [expr {$y - 0.22}]
+    set vy [expr {$gy - 0.45}]
+    rect m1 [expr {$gx - 0.13}] [expr {$vy - 0.2}] [expr {$gx + 0.13}] $gy
+    square via1 $gx $vy $::wire
+    square m2 $gx $vy 0.4
+    square via2 $gx $vy $::wire
+    square m3 $gx $vy 0.4
+    square via3 $gx $vy $::wire
+    terminal $gate $row down $gx $vy
+}
+
+proc row_width {devices} {
+    set width 0.0
+    foreach d $devices {
+        lassign $d name w l nf
+        set width [expr {$width + [device_width $l $nf] + $::device_gap}]
+    }
+    expr {$width - $::device_gap}
+}
+
+proc row_height {devices} {
+    set h 0.0
+    foreach d $devices {
+        set w [lindex $d 1]
+        if {$w > $h} {set h $w}
+    }
+    return $h
+}
+
+# Guard ring: substrate ties around an NMOS row, well ties in the N-well
+# around a PMOS row. Its centre line lies $ring_margin outside the devices.
+proc guard {type x1 y1 x2 y2 row} {
+    if {$type eq "nmos"} {
+        set parameters [dict merge $sg13g2::ruleset \
+            {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
+        set supply vss
+    } else {
+        set parameters [dict merge $sg13g2::ruleset \
+            {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1}]
+        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+        set supply vdd
+    }
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    box [snap $cx]um [snap $cy]um [snap $cx]um [snap $cy]um
+    sg13g2::guard_ring [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]] $parameters
+
+    # tie to the supply track above
+    set tx [expr {$x1 + 0.6}]
+    square m1 $tx $y2 0.3
+    square via1 $tx $y2 $::wire
+    terminal $supply [expr {$row + 1}] up $tx $y2
+}
+
+proc place_row {row type devices x y} {
+    set gy [expr {$y}]
+    set dx [expr {$x + $::ring_margin + 0.3}]
+    foreach d $devices {
+        lassign $d name w l nf drain gate source
+        mos $type $name $w $l $nf $dx $gy $drain $gate $source $row
+        set dx [expr {$dx + [device_width $l $nf] + $::device_gap}]
+    }
+    set x2 [expr {$dx - $::device_gap + $::ring_margin}]
+    set y1 [expr {$y - 1.3}]
+    set y2 [expr {$y + [row_height $devices] + 0.5}]
+    guard $type $x $y1 [expr {$x2 - 0.3 + 0.3}] $y2 $row
+}
+
+# MIM capacitors
+# The bottom plate leaves through a Metal5 tab and Via4 well clear of the
+# MIM (MIM.i); the top plate through a TopMetal1 tab and TopVia1 1.17 um
+# below the MIM contact. Both reach the channel below on Metal4.
+# A dummy has its plates joined and tied to vss.
+proc cap {name w top bottom cx cy row} {
+    set h [expr {$w / 2.0}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [snap $cx]um [snap $cy]um
+    identify $name
+
+    set reach [expr {$h < 4.5 ? $h : 4.0}]
+    set bx [expr {$cx - $reach}]
+    set by [expr {$cy - $h - 1.1}]
+    rect m5 [expr {$bx - 0.3}] [expr {$cy - $h - 0.6}] [expr {$bx + 0.3}] [expr {$by - 0.3}]
+    square via4 $bx $by $::wire
+
+    set tx [expr {$cx + ($h < 4.5 ? $h - 1.02 : 4.0)}]
+    set ty [expr {$cy - $h - 1.5}]
+    rect m6 [expr {$tx - 0.82}] [expr {$cy - $h + 0.2}] [expr {$tx + 0.82}] [expr {$ty - 0.72}]
+    if {$top eq $bottom} {
+        rect m5 [expr {$tx - 0.4}] [expr {$ty + 0.4}] [expr {$tx + 0.4}] [expr {$cy - $h - 0.5}]
+    }
+    square via5 $tx $ty 0.8
+
+    if {$top eq $bottom} {
+        terminal $bottom $row down $bx $by
+    } else {
+        square via4 $tx $ty $::wire
+        terminal $bottom $row down $bx $by
+        terminal $top $row down $tx $ty
+    }
+}
+
+# Devices, one list per row from the bottom up
+set mos_rows {
+    {nmos {
+        {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
+        {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
+        {cmp_n_setn_b 0.74 0.13 1 det_n   det_bit  vss}
+        {cmp_n3       1.0  0.2  1 cmp_x   cmp_y    cmp_p}
+        {cmp_n1a      1.5  0.3  1 cmp_p   y2       cmp_tail}
+        {cmp_n2a      1.5  0.3  1 cmp_q   y1       cmp_tail}
+        {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss}
+        {cmp_n2b      1.5  0.3  1 cmp_q   y1       cmp_tail}
+        {cmp_n1b      1.5  0.3  1 cmp_p   y2       cmp_tail}
+        {cmp_n4       1.0  0.2  1 cmp_y   cmp_x    cmp_q}
+        {cmp_n_setp_b 0.74 0.13 1 det_bit det_n    vss}
+        {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
+        {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
+    }}
+    {pmos {
+        {cmp_p_inva   1.12 0.13 1 cmp_a   cmp_x    vdd}
+        {cmp_p_setn_a 1.12 0.13 1 cmp_setn cmp_a   vdd}
+        {cmp_p_setn_b 1.12 0.13 1 det_n   det_bit  cmp_setn}
+        {cmp_p9       0.5  0.13 1 cmp_p   dlat     vdd}
+        {cmp_p7       0.5  0.13 1 cmp_x   dlat     vdd}
+        {cmp_p5       1.0  0.2  1 cmp_x   cmp_y    vdd}
+        {cmp_p6       1.0  0.2  1 cmp_y   cmp_x    vdd}
+        {cmp_p8       0.5  0.13 1 cmp_y   dlat     vdd}
+        {cmp_p10      0.5  0.13 1 cmp_q   dlat     vdd}
+        {cmp_p_setp_b 1.12 0.13 1 det_bit det_n    cmp_setp}
+        {cmp_p_setp_a 1.12 0.13 1 cmp_setp cmp_b   vdd}
+        {cmp_p_invb   1.12 0.13 1 cmp_b   cmp_y    vdd}
+    }}
+}
+
+# Capacitor array, rows from the bottom up, {name w top bottom}. Opposite
+# units are point-symmetric about the centre, each two-unit input group
+# shares the centre, and a ring of dummies (plates joined, on vss) surrounds
+# them. "D" stands for a dummy.
+set unit 14.1
+set cap_units [dict create \
+    cin1p [list $unit tp binp]  cin2p [list $unit tp binp] \
+    cresp [list $unit tp bresp] cdacp [list $unit tp bdacp] \
+    cin1n [list $unit tn binn]  cin2n [list $unit tn binn] \
+    cresn [list $unit tn bresn] cdacn [list $unit tn bdacn] \
+    ci1 [list $unit x1 y1] ci2 [list $unit x2 y2] cf {2.4 fa fb}]
+set cap_plan {
+    {D D     D     D     D     D}
+    {D cin1p cresp cdacp cin1n D}
+    {D cf    ci1   ci2   D     D}
+    {D cin2n cdacn cresn cin2p D}
+    {D D     D     D     D     D}
+}
+set cap_rows {}
+set dummy_count 0
+foreach plan_row $cap_plan {
+    set row {}
+    foreach name $plan_row {
+        if {$name eq "D"} {
+            lappend row [list dummy[incr dummy_count] $unit vss vss]
+        } else {
+            lappend row [concat $name [dict get $cap_units $name]]
+        }
+    }
+    lappend cap_rows $row
+}
+
+# Channels and spines
+# Each channel carries one Metal3 track per net that meets it. A net that
+# meets more than one channel, or is a port, also gets a Metal4 spine left of
+# the cell, joined to each of its tracks.
+proc channel_nets {} {
+    set nets [dict create]
+    set r 0
+    foreach row $::mos_rows {
+        lassign $row type devices
+        foreach d $devices {
+            lassign $d name w l nf drain gate source
+            dict lappend nets $r $gate
+            dict lappend nets [expr {$r + 1}] $drain $source
+        }
+        dict lappend nets [expr {$r + 1}] [expr {$type eq "nmos" ? "vss" : "vdd"}]
+        incr r
+    }
+    foreach row $::cap_rows {
+        foreach c $row {
+            lassign $c name w top bottom
+            dict lappend nets $r $top $bottom
+        }
+        incr r
+    }
+    dict for {c list} $nets {dict set nets $c [lsort -unique $list]}
+    return $nets
+}
+
+# Drawing
+set nets [channel_nets]
+set channel_count [expr {[llength $mos_rows] + [llength $cap_rows]}]
+foreach p $ports {
+    set found 0
+    dict for {c list} $nets {if {$p in $list} {set found 1}}
+    if {!$found} {dict lappend nets 0 $p}
+}
+
+set channel_bottom 0.0
+set track_y [dict create]
+proc lay_channel {c bottom} {
+    set list [dict get $::nets $c]
+    set i 0
+    foreach n $list {
+        dict set ::track_y $c $n [expr {$bottom + 0.4 + $i * $::track_pitch}]
+        incr i
+    }
+    expr {$bottom + 0.4 + [llength $list] * $::track_pitch}
+}
+
+set y 0.0
+set r 0
+foreach row $mos_rows {
+    lassign $row type devices
+    set top [lay_channel $r $y]
+    set base [expr {$top + 0.6 + 1.3}]
+    place_row $r $type $devices 0.0 $base
+    set y [expr {$base + [row_height $devices] + 0.5 + 1.0}]
+    incr r
+}
+
+set previous_cy {}
+foreach row $cap_rows {
+    if {$previous_cy eq {}} {
+        set bottom $y
+    } else {
+        set bottom [expr {$previous_cy - 6.0}]
+    }
+    set top [lay_channel $r $bottom]
+    set cy [expr {$top + 7.05 + 2.6}]
+    if {$previous_cy ne {} && $cy < $previous_cy + $cap_pitch_y} {
+        set cy [expr {$previous_cy + $cap_pitch_y}]
+    }
+    set cx [expr {$cap_pitch_x / 2.0}]
+    foreach c $row {
+        lassign $c name w top_net bottom_net
+        if {$name ne "-"} {cap $name $w $top_net $bottom_net $cx $cy $r}
+        set cx [expr {$cx + $cap_pitch_x}]
+    }
+    set previous_cy $cy
+    incr r
+}
+set last_channel $r
+if {[dict exists $nets $r]} {lay_channel $r [expr {$previous_cy + 9.0}]}
+
+# Wires from terminals to tracks
+set extent [dict create]
+foreach t $terminals {
+    lassign $t net c kind x ty
+    set yt [dict get $track_y $c $net]
+    if {$kind eq "up"} {
+        vwire m2 $x $ty $yt
+        square via2 $x $yt $wire
+    } else {
+        vwire m4 $x $ty $yt
+        square via3 $x $yt $wire
+    }
+    dict lappend extent "$c $net" $x
+}
+
+# Spines
+set spine_nets {}
+set channels_of [dict create]
+dict for {c list} $nets {
+    foreach n $list {dict lappend channels_of $n $c}
+}
+dict for {n list} $channels_of {
+    if {[llength $list] > 1 || $n in $ports} {lappend spine_nets $n}
+}
+set spine_x [dict create]
+set i 0
+foreach n [lsort $spine_nets] {
+    dict set spine_x $n [expr {-1.0 - $i * $track_pitch}]
+    incr i
+}
+
+dict for {c list} $nets {
+    foreach n $list {
+        set yt [dict get $track_y $c $n]
+        set xs {}
+        if {[dict exists $extent "$c $n"]} {set xs [dict get $extent "$c $n"]}
+        if {[dict exists $spine_x $n]} {
+            lappend xs [dict get $spine_x $n]
+            square via3 [dict get $spine_x $n] $yt $wire
+        }
+        if {[llength $xs] == 0} {continue}
+        set xs [lsort -real $xs]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+        hwire m3 $yt $x1 $x2
+    }
+}
+
+dict for {n x} $spine_x {
+    set ys {}
+    foreach c [dict get $channels_of $n] {lappend ys [dict get $track_y $c $n]}
+    set ys [lsort -real $ys]
+    set y1 [lindex $ys 0]
+    set y2 [lindex $ys end]
+    if {$y2 - $y1 < 0.6} {set y2 [expr {$y1 + 0.6}]}
+    vwire m4 $x $y1 $y2
+}
+
+# Port labels on the spines
+foreach p $ports {
+    set x [dict get $spine_x $p]
+    set ys {}
+    foreach c [dict get $channels_of $p] {lappend ys [dict get $track_y $c $p]}
+    set yl [lindex [lsort -real $ys] 0]
+    box [snap [expr {$x - 0.13}]]um [snap [expr {$yl - 0.13}]]um [snap [expr {$x + 0.13}]]um [snap [expr {$yl + 0.13}]]um
+    label $p c metal4
+    select area label
+    port make
+    select clear
+}
+
+# Output
+select top cell
+box values 0 0 0 0
+writeall force
+gds write titrim_detector.gds
+puts "bbox [box values]"
+quit -noprompt
