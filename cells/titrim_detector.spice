@@ -199,11 +199,4 @@ xsry y1 wrst y2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps
 * Decision at the end of p2; y2 above y1 means a positive running sum
 xcmp y2 y1 det_bit det_n dlat dlat_n vdd vss titrim_comparator
 
-* Estimated wire loads
-cwtp tp vss 20f
-cwtn tn vss 20f
-cwx1 x1 vss 10f
-cwx2 x2 vss 10f
-cwy1 y1 vss 5f
-cwy2 y2 vss 5f
 .ends titrim_detector

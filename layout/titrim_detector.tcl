@@ -191,8 +191,126 @@ proc cap {name w top bottom cx cy row} {
     }
 }
 
-# Devices, one list per row from the bottom up
+# Devices, one list per row from the bottom up, {name w l nf drain gate
+# source} with w per finger. Paired devices sit side by side in mirrored
+# order, and each input pair is split into units placed ABBA.
 set mos_rows {
+    {nmos {
+        {sinpn   4.0  0.13 4 vsr     p1     binp}
+        {sinsn   4.0  0.13 2 binp    p2     binn}
+        {sinnn   4.0  0.13 4 vsrn    p1     binn}
+        {stp     4.0  0.13 1 tp      p1e    vrefn}
+        {stn     4.0  0.13 1 tn      p1e    vrefn}
+        {sresp_n 2.0  0.13 1 voutp   p2     bresp}
+        {sress_n 2.0  0.13 1 bresp   p1     bresn}
+        {sresn_n 2.0  0.13 1 voutn   p2     bresn}
+        {sresc_n 1.0  0.13 1 bresp   p1     vcm}
+        {sdacc_n 1.0  0.13 1 bdacp   p1     vcm}
+        {sdacs_n 2.0  0.13 1 bdacp   p1     bdacn}
+        {sdlo    1.0  0.13 1 reflo   p2     vrefn}
+        {sdpn    1.0  0.13 1 bdacp   d_lo   reflo}
+        {sdnn    1.0  0.13 1 bdacn   d_hi   reflo}
+        {idhn    0.5  0.13 1 d_hi_n  d_hi   vss}
+        {idln    0.5  0.13 1 d_lo_n  d_lo   vss}
+    }}
+    {pmos {
+        {sinpp   4.0  0.13 8 vsr     p1_n   binp}
+        {sinsp   4.0  0.13 4 binp    p2_n   binn}
+        {sinnp   4.0  0.13 8 vsrn    p1_n   binn}
+        {sresp_p 4.0  0.13 1 voutp   p2_n   bresp}
+        {sress_p 4.0  0.13 1 bresp   p1_n   bresn}
+        {sresn_p 4.0  0.13 1 voutn   p2_n   bresn}
+        {sresc_p 2.0  0.13 1 bresp   p1_n   vcm}
+        {sdacc_p 2.0  0.13 1 bdacp   p1_n   vcm}
+        {sdacs_p 4.0  0.13 1 bdacp   p1_n   bdacn}
+        {sdhi    2.0  0.13 1 refhi   p2_n   vrefp}
+        {sdpp    2.0  0.13 1 bdacp   d_hi_n refhi}
+        {sdnp    2.0  0.13 1 bdacn   d_lo_n refhi}
+        {idhp    1.0  0.13 1 d_hi_n  d_hi   vdd}
+        {idlp    1.0  0.13 1 d_lo_n  d_lo   vdd}
+    }}
+    {nmos {
+        {fa3     0.5  0.13 1 fadrv   det_bit vrefn}
+        {fa4     0.5  0.13 1 fadrv   wrst   vrefn}
+        {fb3     0.5  0.13 1 fbdrv   det_n  fb1}
+        {fb4     0.5  0.13 1 fb1     wrst_n vrefn}
+        {fta_n   0.5  0.13 1 fadrv   p1     fa}
+        {ftb_n   0.5  0.13 1 fbdrv   p1     fb}
+        {fpa     0.5  0.13 1 fa      p2     fa2}
+        {fpb     0.5  0.13 1 fb      p2     fb2}
+        {fs1     0.5  0.13 1 fa2     pn     tp}
+        {fs4     0.5  0.13 1 fb2     pn_n   tp}
+        {fs3     0.5  0.13 1 fa2     pn_n   tn}
+        {fs2     0.5  0.13 1 fb2     pn     tn}
+        {ipn_n   0.5  0.13 1 pn_n    pn     vss}
+        {sp2p    2.0  0.13 1 tp      p2     ai1}
+        {sp2n    2.0  0.13 1 tn      p2     ai2}
+        {sw1     2.0  0.13 1 ai1     pn     w1}
+        {sw3     2.0  0.13 1 ai1     pn_n   w2}
+        {sw4     2.0  0.13 1 ai2     pn_n   w1}
+        {sw2     2.0  0.13 1 ai2     pn     w2}
+        {sx1     1.0  0.13 1 w1      p2     x1}
+        {sx2     1.0  0.13 1 w2      p2     x2}
+        {srx1    0.5  0.13 1 x1      wrst   vrefn}
+        {srx2    0.5  0.13 1 x2      wrst   vrefn}
+        {so1n    2.0  0.13 1 ao1     p2     ao1b}
+        {so2n    2.0  0.13 1 ao2     p2     ao2b}
+        {sy1n    2.0  0.13 1 ao1b    pn     y1}
+        {sy3n    2.0  0.13 1 ao1b    pn_n   y2}
+        {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
+        {sy2n    2.0  0.13 1 ao2b    pn     y2}
+        {sry     1.0  0.13 1 y1      wrst   y2}
+    }}
+    {pmos {
+        {fa1     1.0  0.13 1 fa1     det_bit vrefp}
+        {fa2     1.0  0.13 1 fa1     wrst   fadrv}
+        {fb1     1.0  0.13 1 fbdrv   det_n  vrefp}
+        {fb2     1.0  0.13 1 fbdrv   wrst_n vrefp}
+        {fta_p   1.0  0.13 1 fadrv   p1_n   fa}
+        {ftb_p   1.0  0.13 1 fbdrv   p1_n   fb}
+        {ipn_p   1.0  0.13 1 pn_n    pn     vdd}
+        {so1p    4.0  0.13 1 ao1     p2_n   ao1b}
+        {so2p    4.0  0.13 1 ao2     p2_n   ao2b}
+        {sy1p    4.0  0.13 1 ao1b    pn_n   y1}
+        {sy3p    4.0  0.13 1 ao1b    pn     y2}
+        {sy4p    4.0  0.13 1 ao2b    pn     y1}
+        {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
+    }}
+    {nmos {
+        {ota_s1  5.0  2.0  2 ota_foldn ota_vbs vss}
+        {ota_s1a 1.1  3.0  1 ota_foldn ao1    vss}
+        {ota_s1b 1.1  3.0  1 ota_foldn ao2    vss}
+        {ota_c1  4.0  0.5  2 ao2     ota_regn ota_foldn}
+        {ota_r1  2.0  0.5  1 ota_regn ota_foldn vss}
+        {ota_nbs 2.0  2.0  1 ota_vbs ota_vbs vss}
+        {ota_nbg 0.5  3.0  1 ota_vbs vcm    vss}
+        {ota_ncb 0.5  2.0  1 ota_vcasp ota_vbs vss}
+        {ota_r2  2.0  0.5  1 ota_regp ota_foldp vss}
+        {ota_c2  4.0  0.5  2 ao1     ota_regp ota_foldp}
+        {ota_s2b 1.1  3.0  1 ota_foldp ao2    vss}
+        {ota_s2a 1.1  3.0  1 ota_foldp ao1    vss}
+        {ota_s2  5.0  2.0  2 ota_foldp ota_vbs vss}
+    }}
+    {pmos {
+        {ota_p1  4.0  1.0  1 ota_srcn ibias  vdd}
+        {ota_pc1 4.0  1.0  4 ao2     ota_vcasp ota_srcn}
+        {ota_rl1 1.0  1.0  1 ota_regn ibias  vdd}
+        {ota_m1a 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_m2a 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m2b 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m1b 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_t   4.0  1.0  8 ota_tail ibias  vdd}
+        {ota_mb  4.0  1.0  1 ibias   ibias  vdd}
+        {ota_m1c 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_m2c 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m2d 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m1d 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_pcb 1.0  4.0  1 ota_vcasp ota_vcasp vdd}
+        {ota_pbs 3.6  1.0  1 ota_vbs ibias  vdd}
+        {ota_rl2 1.0  1.0  1 ota_regp ibias  vdd}
+        {ota_pc2 4.0  1.0  4 ao1     ota_vcasp ota_srcp}
+        {ota_p2  4.0  1.0  1 ota_srcp ibias  vdd}
+    }}
     {nmos {
         {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
         {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
