@@ -37,7 +37,7 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/titrim_detector.gds
 
-build/layout/titrim_detector.gds: layout/titrim_detector.tcl
+build/layout/titrim_detector.gds: layout/titrim_detector.tcl cells/titrim_detector.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/titrim_detector.tcl < /dev/null > build/titrim_detector.magic.log 2>&1 \
 		|| (tail -20 build/titrim_detector.magic.log; exit 1)
 	test -s $@

@@ -2,15 +2,29 @@
 
 drc off
 snap internal
+
+# Ports in the order of the subcircuit's port list
+set ports {}
+set schematic [open cells/titrim_detector.spice]
+set in_header 0
+while {[gets $schematic line] >= 0} {
+    if {[regexp {^\.subckt\s+titrim_detector\s+(.*)$} $line -> rest]} {
+        set in_header 1
+        set ports [concat $ports $rest]
+    } elseif {$in_header && [regexp {^\+\s*(.*)$} $line -> rest]} {
+        set ports [concat $ports $rest]
+    } elseif {$in_header} {
+        break
+    }
+}
+close $schematic
+
 set out [file normalize build/layout]
 file delete -force $out
 file mkdir $out
 cd $out
 load titrim_detector -silent
 box values 0 0 0 0
-
-set ports {vsp vsn voutp voutn vrefp vrefn vcm d_hi d_lo pn p1 p1_n p1e p1e_n p2 p2_n
-           dlat dlat_n wrst wrst_n ibias det_bit vdd vss}
 
 # Grid and pitches, in um
 set track_pitch 0.6
@@ -473,22 +487,21 @@ foreach t $terminals {
     dict lappend extent "$c $net" $x
 }
 
-# Spines
-set spine_nets {}
+# Spines, for the nets that meet more than one channel
 set channels_of [dict create]
 dict for {c list} $nets {
     foreach n $list {dict lappend channels_of $n $c}
 }
-dict for {n list} $channels_of {
-    if {[llength $list] > 1 || $n in $ports} {lappend spine_nets $n}
-}
 set spine_x [dict create]
 set i 0
-foreach n [lsort $spine_nets] {
-    dict set spine_x $n [expr {-1.0 - $i * $track_pitch}]
-    incr i
+foreach n [lsort [dict keys $channels_of]] {
+    if {[llength [dict get $channels_of $n]] > 1} {
+        dict set spine_x $n [expr {-1.0 - $i * $track_pitch}]
+        incr i
+    }
 }
 
+set track_x1 [dict create]
 dict for {c list} $nets {
     foreach n $list {
         set yt [dict get $track_y $c $n]
@@ -498,12 +511,13 @@ dict for {c list} $nets {
             lappend xs [dict get $spine_x $n]
             square via3 [dict get $spine_x $n] $yt $wire
         }
-        if {[llength $xs] == 0} {continue}
+        if {[llength $xs] == 0} {lappend xs -1.0}
         set xs [lsort -real $xs]
         set x1 [lindex $xs 0]
         set x2 [lindex $xs end]
         if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
         hwire m3 $yt $x1 $x2
+        dict set track_x1 $n [list $x1 $yt]
     }
 }
 
@@ -511,20 +525,23 @@ dict for {n x} $spine_x {
     set ys {}
     foreach c [dict get $channels_of $n] {lappend ys [dict get $track_y $c $n]}
     set ys [lsort -real $ys]
-    set y1 [lindex $ys 0]
-    set y2 [lindex $ys end]
-    if {$y2 - $y1 < 0.6} {set y2 [expr {$y1 + 0.6}]}
-    vwire m4 $x $y1 $y2
+    vwire m4 $x [lindex $ys 0] [lindex $ys end]
 }
 
-# Port labels on the spines
+# Port labels, on the spine or else at the left end of the track
 foreach p $ports {
-    set x [dict get $spine_x $p]
-    set ys {}
-    foreach c [dict get $channels_of $p] {lappend ys [dict get $track_y $c $p]}
-    set yl [lindex [lsort -real $ys] 0]
-    box [snap [expr {$x - 0.13}]]um [snap [expr {$yl - 0.13}]]um [snap [expr {$x + 0.13}]]um [snap [expr {$yl + 0.13}]]um
-    label $p c metal4
+    if {[dict exists $spine_x $p]} {
+        set x [dict get $spine_x $p]
+        set ys {}
+        foreach c [dict get $channels_of $p] {lappend ys [dict get $track_y $c $p]}
+        set y [lindex [lsort -real $ys] 0]
+        set layer metal4
+    } else {
+        lassign [dict get $track_x1 $p] x y
+        set layer metal3
+    }
+    box [snap [expr {$x - 0.13}]]um [snap [expr {$y - 0.13}]]um [snap [expr {$x + 0.13}]]um [snap [expr {$y + 0.13}]]um
+    label $p c $layer
     select area label
     port make
     select clear
