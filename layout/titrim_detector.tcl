@@ -210,22 +210,64 @@ proc cap {name w top bottom cx cy row} {
 # order, and each input pair is split into units placed ABBA.
 set mos_rows {
     {nmos {
-        {sinpn   4.0  0.13 4 vsr     p1     binp}
-        {sinsn   4.0  0.13 2 binp    p2     binn}
-        {sinnn   4.0  0.13 4 vsrn    p1     binn}
-        {stp     4.0  0.13 1 tp      p1e    vrefn}
-        {stn     4.0  0.13 1 tn      p1e    vrefn}
-        {sresp_n 2.0  0.13 1 voutp   p2     bresp}
-        {sress_n 2.0  0.13 1 bresp   p1     bresn}
-        {sresn_n 2.0  0.13 1 voutn   p2     bresn}
-        {sresc_n 1.0  0.13 1 bresp   p1     vcm}
-        {sdacc_n 1.0  0.13 1 bdacp   p1     vcm}
-        {sdacs_n 2.0  0.13 1 bdacp   p1     bdacn}
-        {sdlo    1.0  0.13 1 reflo   p2     vrefn}
-        {sdpn    1.0  0.13 1 bdacp   d_lo   reflo}
-        {sdnn    1.0  0.13 1 bdacn   d_hi   reflo}
-        {idhn    0.5  0.13 1 d_hi_n  d_hi   vss}
-        {idln    0.5  0.13 1 d_lo_n  d_lo   vss}
+        {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
+        {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
+        {cmp_n_setn_b 0.74 0.13 1 det_n   det_bit  vss}
+        {cmp_n3       1.0  0.2  1 cmp_x   cmp_y    cmp_p}
+        {cmp_n1a      1.5  0.3  1 cmp_p   y2       cmp_tail}
+        {cmp_n2a      1.5  0.3  1 cmp_q   y1       cmp_tail}
+        {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss}
+        {cmp_n2b      1.5  0.3  1 cmp_q   y1       cmp_tail}
+        {cmp_n1b      1.5  0.3  1 cmp_p   y2       cmp_tail}
+        {cmp_n4       1.0  0.2  1 cmp_y   cmp_x    cmp_q}
+        {cmp_n_setp_b 0.74 0.13 1 det_bit det_n    vss}
+        {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
+        {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
+        {ota_s1  5.0  2.0  2 ota_foldn ota_vbs vss}
+        {ota_s1a 1.1  3.0  1 ota_foldn ao1    vss}
+        {ota_s1b 1.1  3.0  1 ota_foldn ao2    vss}
+        {ota_c1  4.0  0.5  2 ao2     ota_regn ota_foldn}
+        {ota_r1  2.0  0.5  1 ota_regn ota_foldn vss}
+        {ota_nbs 2.0  2.0  1 ota_vbs ota_vbs vss}
+        {ota_nbg 0.5  3.0  1 ota_vbs vcm    vss}
+        {ota_ncb 0.5  2.0  1 ota_vcasp ota_vbs vss}
+        {ota_r2  2.0  0.5  1 ota_regp ota_foldp vss}
+        {ota_c2  4.0  0.5  2 ao1     ota_regp ota_foldp}
+        {ota_s2b 1.1  3.0  1 ota_foldp ao2    vss}
+        {ota_s2a 1.1  3.0  1 ota_foldp ao1    vss}
+        {ota_s2  5.0  2.0  2 ota_foldp ota_vbs vss}
+    }}
+    {pmos {
+        {cmp_p_inva   1.12 0.13 1 cmp_a   cmp_x    vdd}
+        {cmp_p_setn_a 1.12 0.13 1 cmp_setn cmp_a   vdd}
+        {cmp_p_setn_b 1.12 0.13 1 det_n   det_bit  cmp_setn}
+        {cmp_p9       0.5  0.13 1 cmp_p   dlat     vdd}
+        {cmp_p7       0.5  0.13 1 cmp_x   dlat     vdd}
+        {cmp_p5       1.0  0.2  1 cmp_x   cmp_y    vdd}
+        {cmp_p6       1.0  0.2  1 cmp_y   cmp_x    vdd}
+        {cmp_p8       0.5  0.13 1 cmp_y   dlat     vdd}
+        {cmp_p10      0.5  0.13 1 cmp_q   dlat     vdd}
+        {cmp_p_setp_b 1.12 0.13 1 det_bit det_n    cmp_setp}
+        {cmp_p_setp_a 1.12 0.13 1 cmp_setp cmp_b   vdd}
+        {cmp_p_invb   1.12 0.13 1 cmp_b   cmp_y    vdd}
+        {ota_p1  4.0  1.0  1 ota_srcn ibias  vdd}
+        {ota_pc1 4.0  1.0  4 ao2     ota_vcasp ota_srcn}
+        {ota_rl1 1.0  1.0  1 ota_regn ibias  vdd}
+        {ota_m1a 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_m2a 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m2b 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m1b 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_t   4.0  1.0  8 ota_tail ibias  vdd}
+        {ota_mb  4.0  1.0  1 ibias   ibias  vdd}
+        {ota_m1c 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_m2c 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m2d 3.0  0.3  2 ota_foldp ai1   ota_tail}
+        {ota_m1d 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_pcb 1.0  4.0  1 ota_vcasp ota_vcasp vdd}
+        {ota_pbs 3.6  1.0  1 ota_vbs ibias  vdd}
+        {ota_rl2 1.0  1.0  1 ota_regp ibias  vdd}
+        {ota_pc2 4.0  1.0  4 ao1     ota_vcasp ota_srcp}
+        {ota_p2  4.0  1.0  1 ota_srcp ibias  vdd}
     }}
     {pmos {
         {sinpp   4.0  0.13 8 vsr     p1_n   binp}
@@ -242,8 +284,37 @@ set mos_rows {
         {sdnp    2.0  0.13 1 bdacn   d_lo_n refhi}
         {idhp    1.0  0.13 1 d_hi_n  d_hi   vdd}
         {idlp    1.0  0.13 1 d_lo_n  d_lo   vdd}
+        {fa1     1.0  0.13 1 fa1     det_bit vrefp}
+        {fa2     1.0  0.13 1 fa1     wrst   fadrv}
+        {fb1     1.0  0.13 1 fbdrv   det_n  vrefp}
+        {fb2     1.0  0.13 1 fbdrv   wrst_n vrefp}
+        {fta_p   1.0  0.13 1 fadrv   p1_n   fa}
+        {ftb_p   1.0  0.13 1 fbdrv   p1_n   fb}
+        {ipn_p   1.0  0.13 1 pn_n    pn     vdd}
+        {so1p    4.0  0.13 1 ao1     p2_n   ao1b}
+        {so2p    4.0  0.13 1 ao2     p2_n   ao2b}
+        {sy1p    4.0  0.13 1 ao1b    pn_n   y1}
+        {sy3p    4.0  0.13 1 ao1b    pn     y2}
+        {sy4p    4.0  0.13 1 ao2b    pn     y1}
+        {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
     }}
     {nmos {
+        {sinpn   4.0  0.13 4 vsr     p1     binp}
+        {sinsn   4.0  0.13 2 binp    p2     binn}
+        {sinnn   4.0  0.13 4 vsrn    p1     binn}
+        {stp     4.0  0.13 1 tp      p1e    vrefn}
+        {stn     4.0  0.13 1 tn      p1e    vrefn}
+        {sresp_n 2.0  0.13 1 voutp   p2     bresp}
+        {sress_n 2.0  0.13 1 bresp   p1     bresn}
+        {sresn_n 2.0  0.13 1 voutn   p2     bresn}
+        {sresc_n 1.0  0.13 1 bresp   p1     vcm}
+        {sdacc_n 1.0  0.13 1 bdacp   p1     vcm}
+        {sdacs_n 2.0  0.13 1 bdacp   p1     bdacn}
+        {sdlo    1.0  0.13 1 reflo   p2     vrefn}
+        {sdpn    1.0  0.13 1 bdacp   d_lo   reflo}
+        {sdnn    1.0  0.13 1 bdacn   d_hi   reflo}
+        {idhn    0.5  0.13 1 d_hi_n  d_hi   vss}
+        {idln    0.5  0.13 1 d_lo_n  d_lo   vss}
         {fa3     0.5  0.13 1 fadrv   det_bit vrefn}
         {fa4     0.5  0.13 1 fadrv   wrst   vrefn}
         {fb3     0.5  0.13 1 fbdrv   det_n  fb1}
@@ -274,85 +345,6 @@ set mos_rows {
         {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
         {sy2n    2.0  0.13 1 ao2b    pn     y2}
         {sry     1.0  0.13 1 y1      wrst   y2}
-    }}
-    {pmos {
-        {fa1     1.0  0.13 1 fa1     det_bit vrefp}
-        {fa2     1.0  0.13 1 fa1     wrst   fadrv}
-        {fb1     1.0  0.13 1 fbdrv   det_n  vrefp}
-        {fb2     1.0  0.13 1 fbdrv   wrst_n vrefp}
-        {fta_p   1.0  0.13 1 fadrv   p1_n   fa}
-        {ftb_p   1.0  0.13 1 fbdrv   p1_n   fb}
-        {ipn_p   1.0  0.13 1 pn_n    pn     vdd}
-        {so1p    4.0  0.13 1 ao1     p2_n   ao1b}
-        {so2p    4.0  0.13 1 ao2     p2_n   ao2b}
-        {sy1p    4.0  0.13 1 ao1b    pn_n   y1}
-        {sy3p    4.0  0.13 1 ao1b    pn     y2}
-        {sy4p    4.0  0.13 1 ao2b    pn     y1}
-        {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
-    }}
-    {nmos {
-        {ota_s1  5.0  2.0  2 ota_foldn ota_vbs vss}
-        {ota_s1a 1.1  3.0  1 ota_foldn ao1    vss}
-        {ota_s1b 1.1  3.0  1 ota_foldn ao2    vss}
-        {ota_c1  4.0  0.5  2 ao2     ota_regn ota_foldn}
-        {ota_r1  2.0  0.5  1 ota_regn ota_foldn vss}
-        {ota_nbs 2.0  2.0  1 ota_vbs ota_vbs vss}
-        {ota_nbg 0.5  3.0  1 ota_vbs vcm    vss}
-        {ota_ncb 0.5  2.0  1 ota_vcasp ota_vbs vss}
-        {ota_r2  2.0  0.5  1 ota_regp ota_foldp vss}
-        {ota_c2  4.0  0.5  2 ao1     ota_regp ota_foldp}
-        {ota_s2b 1.1  3.0  1 ota_foldp ao2    vss}
-        {ota_s2a 1.1  3.0  1 ota_foldp ao1    vss}
-        {ota_s2  5.0  2.0  2 ota_foldp ota_vbs vss}
-    }}
-    {pmos {
-        {ota_p1  4.0  1.0  1 ota_srcn ibias  vdd}
-        {ota_pc1 4.0  1.0  4 ao2     ota_vcasp ota_srcn}
-        {ota_rl1 1.0  1.0  1 ota_regn ibias  vdd}
-        {ota_m1a 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_m2a 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m2b 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m1b 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_t   4.0  1.0  8 ota_tail ibias  vdd}
-        {ota_mb  4.0  1.0  1 ibias   ibias  vdd}
-        {ota_m1c 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_m2c 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m2d 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m1d 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_pcb 1.0  4.0  1 ota_vcasp ota_vcasp vdd}
-        {ota_pbs 3.6  1.0  1 ota_vbs ibias  vdd}
-        {ota_rl2 1.0  1.0  1 ota_regp ibias  vdd}
-        {ota_pc2 4.0  1.0  4 ao1     ota_vcasp ota_srcp}
-        {ota_p2  4.0  1.0  1 ota_srcp ibias  vdd}
-    }}
-    {nmos {
-        {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
-        {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
-        {cmp_n_setn_b 0.74 0.13 1 det_n   det_bit  vss}
-        {cmp_n3       1.0  0.2  1 cmp_x   cmp_y    cmp_p}
-        {cmp_n1a      1.5  0.3  1 cmp_p   y2       cmp_tail}
-        {cmp_n2a      1.5  0.3  1 cmp_q   y1       cmp_tail}
-        {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss}
-        {cmp_n2b      1.5  0.3  1 cmp_q   y1       cmp_tail}
-        {cmp_n1b      1.5  0.3  1 cmp_p   y2       cmp_tail}
-        {cmp_n4       1.0  0.2  1 cmp_y   cmp_x    cmp_q}
-        {cmp_n_setp_b 0.74 0.13 1 det_bit det_n    vss}
-        {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
-        {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
-    }}
-    {pmos {
-        {cmp_p_inva   1.12 0.13 1 cmp_a   cmp_x    vdd}
-        {cmp_p_setn_a 1.12 0.13 1 cmp_setn cmp_a   vdd}
-        {cmp_p_setn_b 1.12 0.13 1 det_n   det_bit  cmp_setn}
-        {cmp_p9       0.5  0.13 1 cmp_p   dlat     vdd}
-        {cmp_p7       0.5  0.13 1 cmp_x   dlat     vdd}
-        {cmp_p5       1.0  0.2  1 cmp_x   cmp_y    vdd}
-        {cmp_p6       1.0  0.2  1 cmp_y   cmp_x    vdd}
-        {cmp_p8       0.5  0.13 1 cmp_y   dlat     vdd}
-        {cmp_p10      0.5  0.13 1 cmp_q   dlat     vdd}
-        {cmp_p_setp_b 1.12 0.13 1 det_bit det_n    cmp_setp}
-        {cmp_p_setp_a 1.12 0.13 1 cmp_setp cmp_b   vdd}
-        {cmp_p_invb   1.12 0.13 1 cmp_b   cmp_y    vdd}
     }}
 }
 
