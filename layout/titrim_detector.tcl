@@ -34,6 +34,11 @@ set ring_margin 1.0
 set cap_pitch_x 17.0
 set cap_pitch_y 18.0
 
+# Riser columns line up with the gaps of the capacitor array
+set columns {0.0 17.0 34.0 51.0 68.0 85.0 102.0}
+set column_halfwidth 2.0
+set column_slots {-1.5 -0.9 -0.3 0.3 0.9 1.5}
+
 proc snap {v} {expr {round($v * 200.0) / 200.0}}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -153,11 +158,22 @@ proc guard {type x1 y1 x2 y2 row} {
     terminal $supply [expr {$row + 1}] up $tx $y2
 }
 
+# Devices keep out of the riser columns, which carry the vertical wires
+proc clear_of_columns {x width} {
+    foreach c $::columns {
+        set lo [expr {$c - $::column_halfwidth}]
+        set hi [expr {$c + $::column_halfwidth}]
+        if {$x < $hi && $x + $width > $lo} {set x $hi}
+    }
+    return $x
+}
+
 proc place_row {row type devices x y} {
     set gy [expr {$y}]
     set dx [expr {$x + $::ring_margin + 0.3}]
     foreach d $devices {
         lassign $d name w l nf drain gate source
+        set dx [clear_of_columns $dx [device_width $l $nf]]
         mos $type $name $w $l $nf $dx $gy $drain $gate $source $row
         set dx [expr {$dx + [device_width $l $nf] + $::device_gap}]
     }
@@ -479,18 +495,46 @@ foreach t $terminals {
     dict lappend extent "$c $net" $x
 }
 
-# Spines, for the nets that meet more than one channel
+# Risers, for the nets that meet more than one channel: each takes the free
+# column slot nearest the middle of its terminals, and a slot is shared by
+# nets whose risers do not overlap.
 set channels_of [dict create]
 dict for {c list} $nets {
     foreach n $list {dict lappend channels_of $n $c}
 }
+set slots {}
+foreach c $columns {
+    foreach o $column_slots {lappend slots [list [expr {$c + $o}] {}]}
+}
+for {set i 0} {$i < 40} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {}]}
+
 set spine_x [dict create]
-set i 0
 foreach n [lsort [dict keys $channels_of]] {
-    if {[llength [dict get $channels_of $n]] > 1} {
-        dict set spine_x $n [expr {-1.0 - $i * $track_pitch}]
+    if {[llength [dict get $channels_of $n]] < 2} {continue}
+    set ys {}
+    set xs {}
+    foreach c [dict get $channels_of $n] {
+        lappend ys [dict get $track_y $c $n]
+        if {[dict exists $extent "$c $n"]} {set xs [concat $xs [dict get $extent "$c $n"]]}
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    set middle [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 : 0.0}]
+    set best -1
+    set i 0
+    foreach slot $slots {
+        lassign $slot x used
+        set free 1
+        foreach span $used {
+            if {$y1 < [lindex $span 1] && $y2 > [lindex $span 0]} {set free 0}
+        }
+        if {$free && ($best < 0 || abs($x - $middle) < abs([lindex $slots $best 0] - $middle))} {
+            set best $i
+        }
         incr i
     }
+    lset slots $best 1 [concat [lindex $slots $best 1] [list [list $y1 $y2]]]
+    dict set spine_x $n [lindex $slots $best 0]
 }
 
 set track_x1 [dict create]
