@@ -42,6 +42,7 @@ set column_slots {-1.5 -0.9 -0.3 0.3 0.9 1.5}
 proc snap {v} {expr {round($v * 200.0) / 200.0}}
 
 proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
     box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
@@ -84,14 +85,16 @@ proc mos {model name w l nf x y drain gate source row} {
     set pitch [device_pitch $l]
     set ox [expr {$x + $nf * $pitch / 2.0 + 0.15}]
     set oy [expr {$y - 0.095 + $w / 2.0}]
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$model $name w $w l $l nf $nf guard 0 \
-        viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1 doports 0
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def child 0 0 parent [snap $ox]um [snap $oy]um
-    identify $name
+    if {$::drawing} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$model $name w $w l $l nf $nf guard 0 \
+            viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1 doports 0
+        set def [instance list celldef $name]
+        select cell $name
+        delete
+        getcell $def child 0 0 parent [snap $ox]um [snap $oy]um
+        identify $name
+    }
 
     # strips to the channel above
     set top [expr {$y + $w - 0.07 - 0.2}]
@@ -148,8 +151,10 @@ proc guard {type x1 y1 x2 y2 row} {
     }
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    box [snap $cx]um [snap $cy]um [snap $cx]um [snap $cy]um
-    sg13g2::guard_ring [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]] $parameters
+    if {$::drawing} {
+        box [snap $cx]um [snap $cy]um [snap $cx]um [snap $cy]um
+        sg13g2::guard_ring [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]] $parameters
+    }
 
     # tie to the supply track above
     set tx [expr {$x1 + 0.6}]
@@ -190,13 +195,15 @@ proc place_row {row type devices x y} {
 # A dummy has its plates joined and tied to vss.
 proc cap {name w top bottom cx cy row} {
     set h [expr {$w / 2.0}]
-    box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def child 0 0 parent [snap $cx]um [snap $cy]um
-    identify $name
+    if {$::drawing} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
+        set def [instance list celldef $name]
+        select cell $name
+        delete
+        getcell $def child 0 0 parent [snap $cx]um [snap $cy]um
+        identify $name
+    }
 
     set reach [expr {$h < 4.5 ? $h : 4.0}]
     set bx [expr {$cx - $reach}]
@@ -396,112 +403,74 @@ foreach plan_row $cap_plan {
     lappend cap_rows $row
 }
 
-# Channels and spines
-# Each channel carries one Metal3 track per net that meets it. A net that
-# meets more than one channel, or is a port, also gets a Metal4 spine left of
-# the cell, joined to each of its tracks.
-proc channel_nets {} {
-    set nets [dict create]
+# Channels and risers
+# A channel runs below each row of devices or capacitors. Every net that
+# meets it gets a Metal3 track spanning its terminals, and nets whose spans
+# do not overlap share a track. A net that meets more than one channel also
+# gets a Metal4 riser in a column slot, which its tracks reach.
+set drawing 0
+set track_count [dict create]
+set channel_bottom [dict create]
+
+proc channel_top {c bottom} {
+    dict set ::channel_bottom $c $bottom
+    set n 0
+    if {[dict exists $::track_count $c]} {set n [dict get $::track_count $c]}
+    expr {$bottom + 0.4 + $n * $::track_pitch}
+}
+
+proc track_y {c net} {
+    expr {[dict get $::channel_bottom $c] + 0.4 + [dict get $::track_index $c $net] * $::track_pitch}
+}
+
+proc place_all {} {
+    set ::terminals {}
+    set y 0.0
     set r 0
     foreach row $::mos_rows {
         lassign $row type devices
-        foreach d $devices {
-            lassign $d name w l nf drain gate source
-            dict lappend nets $r $gate
-            dict lappend nets [expr {$r + 1}] $drain $source
-        }
-        dict lappend nets [expr {$r + 1}] [expr {$type eq "nmos" ? "vss" : "vdd"}]
+        set base [expr {[channel_top $r $y] + 1.9}]
+        place_row $r $type $devices 0.0 $base
+        set y [expr {$base + [row_height $devices] + 1.5}]
         incr r
     }
+    set previous_cy {}
     foreach row $::cap_rows {
-        foreach c $row {
-            lassign $c name w top bottom
-            dict lappend nets $r $top $bottom
+        set bottom [expr {$previous_cy eq {} ? $y : $previous_cy - 6.0}]
+        set cy [expr {[channel_top $r $bottom] + 9.65}]
+        if {$previous_cy ne {} && $cy < $previous_cy + $::cap_pitch_y} {
+            set cy [expr {$previous_cy + $::cap_pitch_y}]
         }
+        set cx [expr {$::cap_pitch_x / 2.0}]
+        foreach c $row {
+            lassign $c name w top_net bottom_net
+            cap $name $w $top_net $bottom_net $cx $cy $r
+            set cx [expr {$cx + $::cap_pitch_x}]
+        }
+        set previous_cy $cy
         incr r
     }
-    dict for {c list} $nets {dict set nets $c [lsort -unique $list]}
-    return $nets
 }
 
-# Drawing
-set nets [channel_nets]
-set channel_count [expr {[llength $mos_rows] + [llength $cap_rows]}]
-foreach p $ports {
-    set found 0
-    dict for {c list} $nets {if {$p in $list} {set found 1}}
-    if {!$found} {dict lappend nets 0 $p}
-}
-
-set channel_bottom 0.0
-set track_y [dict create]
-proc lay_channel {c bottom} {
-    set list [dict get $::nets $c]
-    set i 0
-    foreach n $list {
-        dict set ::track_y $c $n [expr {$bottom + 0.4 + $i * $::track_pitch}]
-        incr i
-    }
-    expr {$bottom + 0.4 + [llength $list] * $::track_pitch}
-}
-
-set y 0.0
-set r 0
-foreach row $mos_rows {
-    lassign $row type devices
-    set top [lay_channel $r $y]
-    set base [expr {$top + 0.6 + 1.3}]
-    place_row $r $type $devices 0.0 $base
-    set y [expr {$base + [row_height $devices] + 0.5 + 1.0}]
-    incr r
-}
-
-set previous_cy {}
-foreach row $cap_rows {
-    if {$previous_cy eq {}} {
-        set bottom $y
-    } else {
-        set bottom [expr {$previous_cy - 6.0}]
-    }
-    set top [lay_channel $r $bottom]
-    set cy [expr {$top + 7.05 + 2.6}]
-    if {$previous_cy ne {} && $cy < $previous_cy + $cap_pitch_y} {
-        set cy [expr {$previous_cy + $cap_pitch_y}]
-    }
-    set cx [expr {$cap_pitch_x / 2.0}]
-    foreach c $row {
-        lassign $c name w top_net bottom_net
-        if {$name ne "-"} {cap $name $w $top_net $bottom_net $cx $cy $r}
-        set cx [expr {$cx + $cap_pitch_x}]
-    }
-    set previous_cy $cy
-    incr r
-}
-set last_channel $r
-if {[dict exists $nets $r]} {lay_channel $r [expr {$previous_cy + 9.0}]}
-
-# Wires from terminals to tracks
+# Plan: terminal x positions follow from the tables alone
+place_all
 set extent [dict create]
+set channels_of [dict create]
 foreach t $terminals {
-    lassign $t net c kind x ty
-    set yt [dict get $track_y $c $net]
-    if {$kind eq "up"} {
-        vwire m2 $x $ty $yt
-        square via2 $x $yt $wire
-    } else {
-        vwire m4 $x $ty $yt
-        square via3 $x $yt $wire
-    }
+    lassign $t net c kind x
     dict lappend extent "$c $net" $x
+    if {![dict exists $channels_of $net] || $c ni [dict get $channels_of $net]} {
+        dict lappend channels_of $net $c
+    }
+}
+foreach p $ports {
+    if {![dict exists $channels_of $p]} {
+        dict set channels_of $p 0
+        dict set extent "0 $p" -1.0
+    }
 }
 
-# Risers, for the nets that meet more than one channel: each takes the free
-# column slot nearest the middle of its terminals, and a slot is shared by
-# nets whose risers do not overlap.
-set channels_of [dict create]
-dict for {c list} $nets {
-    foreach n $list {dict lappend channels_of $n $c}
-}
+# Risers take the free slot nearest the middle of their terminals
 set slots {}
 foreach c $columns {
     foreach o $column_slots {lappend slots [list [expr {$c + $o}] {}]}
@@ -510,58 +479,84 @@ for {set i 0} {$i < 40} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_
 
 set spine_x [dict create]
 foreach n [lsort [dict keys $channels_of]] {
-    if {[llength [dict get $channels_of $n]] < 2} {continue}
-    set ys {}
+    set cs [dict get $channels_of $n]
+    if {[llength $cs] < 2} {continue}
+    set c1 [tcl::mathfunc::min {*}$cs]
+    set c2 [tcl::mathfunc::max {*}$cs]
     set xs {}
-    foreach c [dict get $channels_of $n] {
-        lappend ys [dict get $track_y $c $n]
-        if {[dict exists $extent "$c $n"]} {set xs [concat $xs [dict get $extent "$c $n"]]}
-    }
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
-    set middle [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 : 0.0}]
+    foreach c $cs {set xs [concat $xs [dict get $extent "$c $n"]]}
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set best -1
     set i 0
     foreach slot $slots {
         lassign $slot x used
         set free 1
         foreach span $used {
-            if {$y1 < [lindex $span 1] && $y2 > [lindex $span 0]} {set free 0}
+            if {$c1 <= [lindex $span 1] && $c2 >= [lindex $span 0]} {set free 0}
         }
         if {$free && ($best < 0 || abs($x - $middle) < abs([lindex $slots $best 0] - $middle))} {
             set best $i
         }
         incr i
     }
-    lset slots $best 1 [concat [lindex $slots $best 1] [list [list $y1 $y2]]]
+    lset slots $best 1 [concat [lindex $slots $best 1] [list [list $c1 $c2]]]
     dict set spine_x $n [lindex $slots $best 0]
 }
 
+# Tracks, packed from the left
+set span [dict create]
+dict for {key xs} $extent {
+    lassign $key c n
+    if {[dict exists $spine_x $n]} {lappend xs [dict get $spine_x $n]}
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+    dict lappend span $c [list $x1 $x2 $n]
+}
+set track_index [dict create]
+dict for {c list} $span {
+    set ends {}
+    foreach item [lsort -real -index 0 $list] {
+        lassign $item x1 x2 n
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $x1 - 1.0} {incr t}
+        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+        dict set track_index $c $n $t
+    }
+    dict set track_count $c [llength $ends]
+}
+
+# Drawing
+set drawing 1
+place_all
+
+foreach t $terminals {
+    lassign $t net c kind x ty
+    set yt [track_y $c $net]
+    if {$kind eq "up"} {
+        vwire m2 $x $ty $yt
+        square via2 $x $yt $wire
+    } else {
+        vwire m4 $x $ty $yt
+        square via3 $x $yt $wire
+    }
+}
+
 set track_x1 [dict create]
-dict for {c list} $nets {
-    foreach n $list {
-        set yt [dict get $track_y $c $n]
-        set xs {}
-        if {[dict exists $extent "$c $n"]} {set xs [dict get $extent "$c $n"]}
-        if {[dict exists $spine_x $n]} {
-            lappend xs [dict get $spine_x $n]
-            square via3 [dict get $spine_x $n] $yt $wire
-        }
-        if {[llength $xs] == 0} {lappend xs -1.0}
-        set xs [lsort -real $xs]
-        set x1 [lindex $xs 0]
-        set x2 [lindex $xs end]
-        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+dict for {c list} $span {
+    foreach item $list {
+        lassign $item x1 x2 n
+        set yt [track_y $c $n]
         hwire m3 $yt $x1 $x2
+        if {[dict exists $spine_x $n]} {square via3 [dict get $spine_x $n] $yt $wire}
         dict set track_x1 $n [list $x1 $yt]
     }
 }
 
 dict for {n x} $spine_x {
     set ys {}
-    foreach c [dict get $channels_of $n] {lappend ys [dict get $track_y $c $n]}
-    set ys [lsort -real $ys]
-    vwire m4 $x [lindex $ys 0] [lindex $ys end]
+    foreach c [dict get $channels_of $n] {lappend ys [track_y $c $n]}
+    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
 # Port labels, on the spine or else at the left end of the track
@@ -569,7 +564,7 @@ foreach p $ports {
     if {[dict exists $spine_x $p]} {
         set x [dict get $spine_x $p]
         set ys {}
-        foreach c [dict get $channels_of $p] {lappend ys [dict get $track_y $c $p]}
+        foreach c [dict get $channels_of $p] {lappend ys [track_y $c $p]}
         set y [lindex [lsort -real $ys] 0]
         set layer metal4
     } else {
