@@ -9,7 +9,7 @@ COSIM := build/rtl/titrim_ctrl_cosim
 
 .PHONY: all setup rtl stimulus test bench signoff layout layout-plot clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,6 +38,7 @@ PYTHON_EXE ?= python3
 layout: build/layout/titrim_detector.gds
 
 build/layout/titrim_detector.gds: layout/titrim_detector.tcl cells/titrim_detector.spice
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/titrim_detector.tcl < /dev/null > build/titrim_detector.magic.log 2>&1 \
 		|| (tail -20 build/titrim_detector.magic.log; exit 1)
 	test -s $@
