@@ -73,9 +73,8 @@ proc terminal {net channel kind x y} {
 }
 
 # MOSFETs
-# A row is {type {name w l nf drain gate source} ...}, left to right. The gate
-# contact is drawn below the channel and the drain and source strips are
-# reached from above, so gates go to the channel below the row and the
+# The gate contact is drawn below the device and the drain and source strips
+# are reached from above, so gates go to the channel below the row and the
 # strips to the channel above it. With nf > 1 the even strips are drains.
 proc device_pitch {l} {expr {$l + 0.38}}
 
@@ -118,15 +117,6 @@ proc mos {model name w l nf x y drain gate source row} {
     terminal $gate $row down $gx $vy
 }
 
-proc row_width {devices} {
-    set width 0.0
-    foreach d $devices {
-        lassign $d name w l nf
-        set width [expr {$width + [device_width $l $nf] + $::device_gap}]
-    }
-    expr {$width - $::device_gap}
-}
-
 proc row_height {devices} {
     set h 0.0
     foreach d $devices {
@@ -163,7 +153,9 @@ proc guard {type x1 y1 x2 y2 row} {
     terminal $supply [expr {$row + 1}] up $tx $y2
 }
 
-# Devices keep out of the riser columns, which carry the vertical wires
+# Devices keep out of the riser columns, which carry the vertical wires. A
+# device marked "joined" stays against its left neighbour instead, and the
+# column it covers carries no riser past its row.
 proc clear_of_columns {x width} {
     foreach c $::columns {
         set lo [expr {$c - $::column_halfwidth}]
@@ -173,19 +165,32 @@ proc clear_of_columns {x width} {
     return $x
 }
 
+proc block_columns {x width row} {
+    set i 0
+    foreach c $::columns {
+        if {$x < $c + $::column_halfwidth && $x + $width > $c - $::column_halfwidth} {
+            lappend ::blocked [list $i $row]
+        }
+        incr i
+    }
+}
+
 proc place_row {row type devices x y} {
-    set gy [expr {$y}]
     set dx [expr {$x + $::ring_margin + 0.3}]
     foreach d $devices {
-        lassign $d name w l nf drain gate source
-        set dx [clear_of_columns $dx [device_width $l $nf]]
-        mos $type $name $w $l $nf $dx $gy $drain $gate $source $row
+        lassign $d name w l nf drain gate source joined
+        if {$joined eq "joined"} {
+            block_columns $dx [device_width $l $nf] $row
+        } else {
+            set dx [clear_of_columns $dx [device_width $l $nf]]
+        }
+        mos $type $name $w $l $nf $dx $y $drain $gate $source $row
         set dx [expr {$dx + [device_width $l $nf] + $::device_gap}]
     }
     set x2 [expr {$dx - $::device_gap + $::ring_margin}]
     set y1 [expr {$y - 1.3}]
     set y2 [expr {$y + [row_height $devices] + 0.5}]
-    guard $type $x $y1 [expr {$x2 - 0.3 + 0.3}] $y2 $row
+    guard $type $x $y1 $x2 $y2 $row
 }
 
 # MIM capacitors
@@ -219,46 +224,32 @@ proc cap {name w top bottom cx cy row} {
     }
     square via5 $tx $ty 0.8
 
-    if {$top eq $bottom} {
-        terminal $bottom $row down $bx $by
-    } else {
+    terminal $bottom $row down $bx $by
+    if {$top ne $bottom} {
         square via4 $tx $ty $::wire
-        terminal $bottom $row down $bx $by
         terminal $top $row down $tx $ty
     }
 }
 
 # Devices, one list per row from the bottom up, {name w l nf drain gate
-# source} with w per finger. Paired devices sit side by side in mirrored
-# order, and each input pair is split into units placed ABBA.
+# source ?joined?} with w per finger. Paired devices sit side by side in
+# mirrored order. The input pairs are split into units placed ABBA, joined so
+# that no riser column opens between them.
 set mos_rows {
     {nmos {
-        {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
-        {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
-        {cmp_n_setn_b 0.74 0.13 1 det_n   det_bit  vss}
-        {cmp_n3       1.0  0.2  1 cmp_x   cmp_y    cmp_p}
-        {cmp_n1a      1.5  0.3  1 cmp_p   y2       cmp_tail}
-        {cmp_n2a      1.5  0.3  1 cmp_q   y1       cmp_tail}
-        {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss}
-        {cmp_n2b      1.5  0.3  1 cmp_q   y1       cmp_tail}
-        {cmp_n1b      1.5  0.3  1 cmp_p   y2       cmp_tail}
-        {cmp_n4       1.0  0.2  1 cmp_y   cmp_x    cmp_q}
-        {cmp_n_setp_b 0.74 0.13 1 det_bit det_n    vss}
-        {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
-        {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
-        {ota_s1  5.0  2.0  2 ota_foldn ota_vbs vss}
-        {ota_s1a 1.1  3.0  1 ota_foldn ao1    vss}
-        {ota_s1b 1.1  3.0  1 ota_foldn ao2    vss}
-        {ota_c1  4.0  0.5  2 ao2     ota_regn ota_foldn}
-        {ota_r1  2.0  0.5  1 ota_regn ota_foldn vss}
-        {ota_nbs 2.0  2.0  1 ota_vbs ota_vbs vss}
-        {ota_nbg 0.5  3.0  1 ota_vbs vcm    vss}
-        {ota_ncb 0.5  2.0  1 ota_vcasp ota_vbs vss}
-        {ota_r2  2.0  0.5  1 ota_regp ota_foldp vss}
-        {ota_c2  4.0  0.5  2 ao1     ota_regp ota_foldp}
-        {ota_s2b 1.1  3.0  1 ota_foldp ao2    vss}
-        {ota_s2a 1.1  3.0  1 ota_foldp ao1    vss}
-        {ota_s2  5.0  2.0  2 ota_foldp ota_vbs vss}
+        {ota_nn  4.0  1.0  2 ota_vbn  ota_vbn  vss}
+        {ota_ncb 2.0  1.0  1 ota_vcasp ota_vbn vss}
+        {ota_k1  2.2  2.0  1 ota_sinkn ota_vbs vss}
+        {ota_k1a 0.55 3.0  1 ota_sinkn ao1    vss}
+        {ota_k1b 0.55 3.0  1 ota_sinkn ao2    vss}
+        {ota_nc1 4.0  0.5  2 ao2      ota_vcasn ota_sinkn}
+        {ota_nc2 4.0  0.5  2 ao1      ota_vcasn ota_sinkp}
+        {ota_k2b 0.55 3.0  1 ota_sinkp ao2    vss}
+        {ota_k2a 0.55 3.0  1 ota_sinkp ao1    vss}
+        {ota_k2  2.2  2.0  1 ota_sinkp ota_vbs vss}
+        {ota_ncn 0.5  2.0  1 ota_vcasn ota_vcasn vss}
+        {ota_nbs 2.0  2.0  1 ota_vbs  ota_vbs  vss}
+        {ota_nbg 1.0  3.0  1 ota_vbs  vcm      vss}
     }}
     {pmos {
         {cmp_p_inva   1.12 0.13 1 cmp_a   cmp_x    vdd}
@@ -273,29 +264,43 @@ set mos_rows {
         {cmp_p_setp_b 1.12 0.13 1 det_bit det_n    cmp_setp}
         {cmp_p_setp_a 1.12 0.13 1 cmp_setp cmp_b   vdd}
         {cmp_p_invb   1.12 0.13 1 cmp_b   cmp_y    vdd}
-        {ota_p1  4.0  1.0  1 ota_srcn ibias  vdd}
-        {ota_pc1 4.0  1.0  4 ao2     ota_vcasp ota_srcn}
-        {ota_rl1 1.0  1.0  1 ota_regn ibias  vdd}
-        {ota_m1a 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_m2a 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m2b 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m1b 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_t   4.0  1.0  8 ota_tail ibias  vdd}
-        {ota_mb  4.0  1.0  1 ibias   ibias  vdd}
-        {ota_m1c 3.0  0.3  2 ota_foldn ai2   ota_tail}
-        {ota_m2c 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m2d 3.0  0.3  2 ota_foldp ai1   ota_tail}
-        {ota_m1d 3.0  0.3  2 ota_foldn ai2   ota_tail}
+        {ota_mb  4.0  1.0  1 ibias    ibias    vdd}
+        {ota_pn  4.0  1.0  1 ota_vbn  ibias    vdd}
+        {ota_pcn 1.0  1.0  1 ota_vcasn ibias   vdd}
+        {ota_pbs 3.6  1.0  1 ota_vbs  ibias    vdd}
+        {ota_s1  5.0  1.0  4 ota_foldn ibias   vdd}
+        {ota_pc1 4.0  0.5  4 ao2      ota_vcasp ota_foldn}
         {ota_pcb 1.0  4.0  1 ota_vcasp ota_vcasp vdd}
-        {ota_pbs 3.6  1.0  1 ota_vbs ibias  vdd}
-        {ota_rl2 1.0  1.0  1 ota_regp ibias  vdd}
-        {ota_pc2 4.0  1.0  4 ao1     ota_vcasp ota_srcp}
-        {ota_p2  4.0  1.0  1 ota_srcp ibias  vdd}
+        {ota_pc2 4.0  0.5  4 ao1      ota_vcasp ota_foldp}
+        {ota_s2  5.0  1.0  4 ota_foldp ibias   vdd}
+    }}
+    {nmos {
+        {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
+        {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
+        {cmp_n_setn_b 0.74 0.13 1 det_n   det_bit  vss}
+        {cmp_n3       1.0  0.2  1 cmp_x   cmp_y    cmp_p}
+        {cmp_n1a      1.5  0.3  1 cmp_p   y2       cmp_tail}
+        {cmp_n2a      1.5  0.3  1 cmp_q   y1       cmp_tail joined}
+        {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss joined}
+        {cmp_n2b      1.5  0.3  1 cmp_q   y1       cmp_tail joined}
+        {cmp_n1b      1.5  0.3  1 cmp_p   y2       cmp_tail joined}
+        {cmp_n4       1.0  0.2  1 cmp_y   cmp_x    cmp_q}
+        {cmp_n_setp_b 0.74 0.13 1 det_bit det_n    vss}
+        {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
+        {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
+        {ota_ta  4.0  1.0  8 ota_tail ota_vbn  vss}
+        {ota_m1a 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
+        {ota_m2a 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
+        {ota_m2b 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
+        {ota_m1b 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
+        {ota_m1c 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
+        {ota_m2c 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
+        {ota_m2d 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
+        {ota_m1d 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
+        {ota_tb  4.0  1.0  8 ota_tail ota_vbn  vss joined}
     }}
     {pmos {
-        {sinpp   4.0  0.13 8 vsr     p1_n   binp}
         {sinsp   4.0  0.13 4 binp    p2_n   binn}
-        {sinnp   4.0  0.13 8 vsrn    p1_n   binn}
         {sresp_p 4.0  0.13 1 voutp   p2_n   bresp}
         {sress_p 4.0  0.13 1 bresp   p1_n   bresn}
         {sresn_p 4.0  0.13 1 voutn   p2_n   bresn}
@@ -322,11 +327,9 @@ set mos_rows {
         {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
     }}
     {nmos {
-        {sinpn   4.0  0.13 4 vsr     p1     binp}
         {sinsn   4.0  0.13 2 binp    p2     binn}
-        {sinnn   4.0  0.13 4 vsrn    p1     binn}
-        {stp     4.0  0.13 1 tp      p1e    vrefn}
-        {stn     4.0  0.13 1 tn      p1e    vrefn}
+        {relp    5.0  0.13 2 tp      rel    vcm}
+        {reln    5.0  0.13 2 tn      rel    vcm}
         {sresp_n 2.0  0.13 1 voutp   p2     bresp}
         {sress_n 2.0  0.13 1 bresp   p1     bresn}
         {sresn_n 2.0  0.13 1 voutn   p2     bresn}
@@ -384,9 +387,9 @@ set cap_units [dict create \
     ci1 [list $unit x1 y1] ci2 [list $unit x2 y2] cf {2.4 fa fb}]
 set cap_plan {
     {D D     D     D     D     D}
-    {D cin1p cresp cdacp cin1n D}
+    {D cin1p cresp cdacn cin1n D}
     {D cf    ci1   ci2   D     D}
-    {D cin2n cdacn cresn cin2p D}
+    {D cin2n cdacp cresn cin2p D}
     {D D     D     D     D     D}
 }
 set cap_rows {}
@@ -425,6 +428,7 @@ proc track_y {c net} {
 
 proc place_all {} {
     set ::terminals {}
+    set ::blocked {}
     set y 0.0
     set r 0
     foreach row $::mos_rows {
@@ -472,8 +476,15 @@ foreach p $ports {
 
 # Risers take the free slot nearest the middle of their terminals
 set slots {}
+set i 0
 foreach c $columns {
-    foreach o $column_slots {lappend slots [list [expr {$c + $o}] {}]}
+    set used {}
+    foreach b $blocked {
+        lassign $b column row
+        if {$column == $i} {lappend used [list $row $row]}
+    }
+    foreach o $column_slots {lappend slots [list [expr {$c + $o}] $used]}
+    incr i
 }
 for {set i 0} {$i < 40} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {}]}
 

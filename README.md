@@ -70,6 +70,8 @@ project's own tests of its measurement scripts. `.ci/run` does both and prints `
 | Icarus Verilog 13 | The logic in the whole-circuit runs (ngspice `d_cosim`) and the logic bench |
 | OpenROAD flow scripts under `$FLOW_HOME` | The logic through the kit's stock flow |
 | Python 3 with numpy and pytest | Measurement scripts, stimulus generator, tests |
+| Magic 8.3 with the kit's Magic setup | The detector layout, drawn by `layout/titrim_detector.tcl` (`make layout`) |
+| KLayout's Python module (`$PYTHON_EXE`) | The layout picture (`make layout-plot`) |
 
 ## Repository
 
@@ -79,6 +81,7 @@ project's own tests of its measurement scripts. `.ci/run` does both and prints `
 | `rtl/` | `titrim_ctrl.sv`, the trim logic |
 | `benches/` | ngspice decks, the logic bench and flow script, and the measurement scripts |
 | `flow/` | Configuration of the stock OpenROAD flow for the logic |
+| `layout/` | The Magic script that draws the polarity detector |
 | `signoff/` | The sign-off configuration, the locked rows and the pending list |
 | `tests/` | Tests of the measurement scripts, and `tests/cases/` with the generated detector stimulus |
 | `doc/` | Datasheet, design review and design notes |
