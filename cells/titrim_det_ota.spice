@@ -46,7 +46,4 @@ xk1b sinkn outn vss vss sg13_lv_nmos w=0.6u l=3u ng=1 ad=0.174p as=0.174p pd=1.7
 xk2a sinkp outp vss vss sg13_lv_nmos w=0.6u l=3u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ as xk1a
 xk2b sinkp outn vss vss sg13_lv_nmos w=0.6u l=3u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ as xk1b
 
-* estimated wire loads
-cwfn foldn vss 5f
-cwfp foldp vss 5f
 .ends titrim_det_ota

@@ -100,6 +100,7 @@ proc mos {model name w l nf x y drain gate source row} {
     if {$top < $y + $w / 2.0} {set top [expr {$y + $w / 2.0}]}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$ox + ($k - $nf / 2.0) * $pitch}]
+        rect m1 [expr {$sx - 0.13}] [expr {$top - 0.18}] [expr {$sx + 0.13}] [expr {$top + 0.18}]
         square via1 $sx $top $::wire
         terminal [expr {$k % 2 ? $source : $drain}] [expr {$row + 1}] up $sx $top
     }
@@ -239,17 +240,16 @@ set mos_rows {
     {nmos {
         {ota_nn  4.0  1.0  2 ota_vbn  ota_vbn  vss}
         {ota_ncb 2.0  1.0  1 ota_vcasp ota_vbn vss}
-        {ota_k1  2.2  2.0  1 ota_sinkn ota_vbs vss}
-        {ota_k1a 0.55 3.0  1 ota_sinkn ao1    vss}
-        {ota_k1b 0.55 3.0  1 ota_sinkn ao2    vss}
+        {ota_ntr 3.2  1.0  2 ota_vbp  ota_vbn  vss}
+        {ota_nsc 1.6  0.5  1 ota_vbp  ota_vcasn ota_nsg}
+        {ota_nsg 0.48 6.0  1 ota_nsg  vcm      vss}
+        {ota_k1a 0.6  3.0  1 ota_sinkn ao1    vss}
+        {ota_k1b 0.6  3.0  1 ota_sinkn ao2    vss}
         {ota_nc1 4.0  0.5  2 ao2      ota_vcasn ota_sinkn}
         {ota_nc2 4.0  0.5  2 ao1      ota_vcasn ota_sinkp}
-        {ota_k2b 0.55 3.0  1 ota_sinkp ao2    vss}
-        {ota_k2a 0.55 3.0  1 ota_sinkp ao1    vss}
-        {ota_k2  2.2  2.0  1 ota_sinkp ota_vbs vss}
+        {ota_k2b 0.6  3.0  1 ota_sinkp ao2    vss}
+        {ota_k2a 0.6  3.0  1 ota_sinkp ao1    vss}
         {ota_ncn 0.5  2.0  1 ota_vcasn ota_vcasn vss}
-        {ota_nbs 2.0  2.0  1 ota_vbs  ota_vbs  vss}
-        {ota_nbg 1.0  3.0  1 ota_vbs  vcm      vss}
     }}
     {pmos {
         {cmp_p_inva   1.12 0.13 1 cmp_a   cmp_x    vdd}
@@ -267,12 +267,12 @@ set mos_rows {
         {ota_mb  4.0  1.0  1 ibias    ibias    vdd}
         {ota_pn  4.0  1.0  1 ota_vbn  ibias    vdd}
         {ota_pcn 1.0  1.0  1 ota_vcasn ibias   vdd}
-        {ota_pbs 3.6  1.0  1 ota_vbs  ibias    vdd}
-        {ota_s1  5.0  1.0  4 ota_foldn ibias   vdd}
-        {ota_pc1 4.0  0.5  4 ao2      ota_vcasp ota_foldn}
-        {ota_pcb 1.0  4.0  1 ota_vcasp ota_vcasp vdd}
-        {ota_pc2 4.0  0.5  4 ao1      ota_vcasp ota_foldp}
-        {ota_s2  5.0  1.0  4 ota_foldp ibias   vdd}
+        {ota_pbd 4.0  1.0  1 ota_vbp  ota_vbp  vdd}
+        {ota_s1  5.0  1.0  4 ota_foldn ota_vbp vdd}
+        {ota_pc1 6.0  0.5  2 ao2      ota_vcasp ota_foldn}
+        {ota_pcb 2.0  4.0  1 ota_vcasp ota_vcasp vdd}
+        {ota_pc2 6.0  0.5  2 ao1      ota_vcasp ota_foldp}
+        {ota_s2  5.0  1.0  4 ota_foldp ota_vbp vdd}
     }}
     {nmos {
         {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
@@ -289,15 +289,55 @@ set mos_rows {
         {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
         {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
         {ota_ta  4.0  1.0  8 ota_tail ota_vbn  vss}
-        {ota_m1a 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
-        {ota_m2a 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
-        {ota_m2b 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
-        {ota_m1b 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
-        {ota_m1c 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
-        {ota_m2c 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
-        {ota_m2d 3.0  0.3  2 ota_foldp ai1    ota_tail joined}
-        {ota_m1d 3.0  0.3  2 ota_foldn ai2    ota_tail joined}
+        {ota_m1a 3.0  0.5  2 ota_foldn ai2    ota_tail joined}
+        {ota_m2a 3.0  0.5  2 ota_foldp ai1    ota_tail joined}
+        {ota_m2b 3.0  0.5  2 ota_foldp ai1    ota_tail joined}
+        {ota_m1b 3.0  0.5  2 ota_foldn ai2    ota_tail joined}
+        {ota_m1c 3.0  0.5  2 ota_foldn ai2    ota_tail joined}
+        {ota_m2c 3.0  0.5  2 ota_foldp ai1    ota_tail joined}
+        {ota_m2d 3.0  0.5  2 ota_foldp ai1    ota_tail joined}
+        {ota_m1d 3.0  0.5  2 ota_foldn ai2    ota_tail joined}
         {ota_tb  4.0  1.0  8 ota_tail ota_vbn  vss joined}
+    }}
+    {pmos {
+        {so1p    4.0  0.13 1 ao1     p2_n   ao1b}
+        {so2p    4.0  0.13 1 ao2     p2_n   ao2b}
+        {sy1p    4.0  0.13 1 ao1b    pn_n   y1}
+        {sy3p    4.0  0.13 1 ao1b    pn     y2}
+        {sy4p    4.0  0.13 1 ao2b    pn     y1}
+        {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
+        {sryp    2.0  0.13 1 y1      wrst_n y2}
+        {srx1p   1.0  0.13 1 x1      wrst_n vcm}
+        {srx2p   1.0  0.13 1 x2      wrst_n vcm}
+        {sx1p    4.0  0.13 1 w1      p2_n   x1}
+        {sx2p    4.0  0.13 1 w2      p2_n   x2}
+        {sw1p    4.0  0.13 2 ai1     pn_n   w1}
+        {sw3p    4.0  0.13 2 ai1     pn     w2}
+        {sw4p    4.0  0.13 2 ai2     pn     w1}
+        {sw2p    4.0  0.13 2 ai2     pn_n   w2}
+        {sp2pp   4.0  0.13 2 tp      p2_n   ai1}
+        {sp2np   4.0  0.13 2 tn      p2_n   ai2}
+        {ipn_p   1.0  0.13 1 pn_n    pn     vdd}
+    }}
+    {nmos {
+        {so1n    2.0  0.13 1 ao1     p2     ao1b}
+        {so2n    2.0  0.13 1 ao2     p2     ao2b}
+        {sy1n    2.0  0.13 1 ao1b    pn     y1}
+        {sy3n    2.0  0.13 1 ao1b    pn_n   y2}
+        {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
+        {sy2n    2.0  0.13 1 ao2b    pn     y2}
+        {sry     1.0  0.13 1 y1      wrst   y2}
+        {srx1    0.5  0.13 1 x1      wrst   vcm}
+        {srx2    0.5  0.13 1 x2      wrst   vcm}
+        {sx1     2.0  0.13 1 w1      p2     x1}
+        {sx2     2.0  0.13 1 w2      p2     x2}
+        {sw1     4.0  0.13 1 ai1     pn     w1}
+        {sw3     4.0  0.13 1 ai1     pn_n   w2}
+        {sw4     4.0  0.13 1 ai2     pn_n   w1}
+        {sw2     4.0  0.13 1 ai2     pn     w2}
+        {sp2p    4.0  0.13 1 tp      p2     ai1}
+        {sp2n    4.0  0.13 1 tn      p2     ai2}
+        {ipn_n   0.5  0.13 1 pn_n    pn     vss}
     }}
     {pmos {
         {sinsp   4.0  0.13 4 binp    p2_n   binn}
@@ -305,7 +345,9 @@ set mos_rows {
         {sress_p 4.0  0.13 1 bresp   p1_n   bresn}
         {sresn_p 4.0  0.13 1 voutn   p2_n   bresn}
         {sresc_p 2.0  0.13 1 bresp   p1_n   vcm}
+        {srescn_p 2.0 0.13 1 bresn   p1_n   vcm}
         {sdacc_p 2.0  0.13 1 bdacp   p1_n   vcm}
+        {sdaccn_p 2.0 0.13 1 bdacn   p1_n   vcm}
         {sdacs_p 4.0  0.13 1 bdacp   p1_n   bdacn}
         {sdhi    2.0  0.13 1 refhi   p2_n   vrefp}
         {sdpp    2.0  0.13 1 bdacp   d_hi_n refhi}
@@ -318,13 +360,12 @@ set mos_rows {
         {fb2     1.0  0.13 1 fbdrv   wrst_n vrefp}
         {fta_p   1.0  0.13 1 fadrv   p1_n   fa}
         {ftb_p   1.0  0.13 1 fbdrv   p1_n   fb}
-        {ipn_p   1.0  0.13 1 pn_n    pn     vdd}
-        {so1p    4.0  0.13 1 ao1     p2_n   ao1b}
-        {so2p    4.0  0.13 1 ao2     p2_n   ao2b}
-        {sy1p    4.0  0.13 1 ao1b    pn_n   y1}
-        {sy3p    4.0  0.13 1 ao1b    pn     y2}
-        {sy4p    4.0  0.13 1 ao2b    pn     y1}
-        {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
+        {fpap    1.0  0.13 1 fa      p2_n   fa2}
+        {fpbp    1.0  0.13 1 fb      p2_n   fb2}
+        {fs1p    1.0  0.13 1 fa2     pn_n   tp}
+        {fs4p    1.0  0.13 1 fb2     pn     tp}
+        {fs3p    1.0  0.13 1 fa2     pn     tn}
+        {fs2p    1.0  0.13 1 fb2     pn_n   tn}
     }}
     {nmos {
         {sinsn   4.0  0.13 2 binp    p2     binn}
@@ -334,7 +375,9 @@ set mos_rows {
         {sress_n 2.0  0.13 1 bresp   p1     bresn}
         {sresn_n 2.0  0.13 1 voutn   p2     bresn}
         {sresc_n 1.0  0.13 1 bresp   p1     vcm}
+        {srescn_n 1.0 0.13 1 bresn   p1     vcm}
         {sdacc_n 1.0  0.13 1 bdacp   p1     vcm}
+        {sdaccn_n 1.0 0.13 1 bdacn   p1     vcm}
         {sdacs_n 2.0  0.13 1 bdacp   p1     bdacn}
         {sdlo    1.0  0.13 1 reflo   p2     vrefn}
         {sdpn    1.0  0.13 1 bdacp   d_lo   reflo}
@@ -353,24 +396,6 @@ set mos_rows {
         {fs4     0.5  0.13 1 fb2     pn_n   tp}
         {fs3     0.5  0.13 1 fa2     pn_n   tn}
         {fs2     0.5  0.13 1 fb2     pn     tn}
-        {ipn_n   0.5  0.13 1 pn_n    pn     vss}
-        {sp2p    2.0  0.13 1 tp      p2     ai1}
-        {sp2n    2.0  0.13 1 tn      p2     ai2}
-        {sw1     2.0  0.13 1 ai1     pn     w1}
-        {sw3     2.0  0.13 1 ai1     pn_n   w2}
-        {sw4     2.0  0.13 1 ai2     pn_n   w1}
-        {sw2     2.0  0.13 1 ai2     pn     w2}
-        {sx1     1.0  0.13 1 w1      p2     x1}
-        {sx2     1.0  0.13 1 w2      p2     x2}
-        {srx1    0.5  0.13 1 x1      wrst   vrefn}
-        {srx2    0.5  0.13 1 x2      wrst   vrefn}
-        {so1n    2.0  0.13 1 ao1     p2     ao1b}
-        {so2n    2.0  0.13 1 ao2     p2     ao2b}
-        {sy1n    2.0  0.13 1 ao1b    pn     y1}
-        {sy3n    2.0  0.13 1 ao1b    pn_n   y2}
-        {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
-        {sy2n    2.0  0.13 1 ao2b    pn     y2}
-        {sry     1.0  0.13 1 y1      wrst   y2}
     }}
 }
 
