@@ -318,28 +318,6 @@ set mos_rows {
         {sp2pp   4.0  0.13 2 tp      p2_n   ai1}
         {sp2np   4.0  0.13 2 tn      p2_n   ai2}
         {ipn_p   1.0  0.13 1 pn_n    pn     vdd}
-    }}
-    {nmos {
-        {so1n    2.0  0.13 1 ao1     p2     ao1b}
-        {so2n    2.0  0.13 1 ao2     p2     ao2b}
-        {sy1n    2.0  0.13 1 ao1b    pn     y1}
-        {sy3n    2.0  0.13 1 ao1b    pn_n   y2}
-        {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
-        {sy2n    2.0  0.13 1 ao2b    pn     y2}
-        {sry     1.0  0.13 1 y1      wrst   y2}
-        {srx1    0.5  0.13 1 x1      wrst   vcm}
-        {srx2    0.5  0.13 1 x2      wrst   vcm}
-        {sx1     2.0  0.13 1 w1      p2     x1}
-        {sx2     2.0  0.13 1 w2      p2     x2}
-        {sw1     4.0  0.13 1 ai1     pn     w1}
-        {sw3     4.0  0.13 1 ai1     pn_n   w2}
-        {sw4     4.0  0.13 1 ai2     pn_n   w1}
-        {sw2     4.0  0.13 1 ai2     pn     w2}
-        {sp2p    4.0  0.13 1 tp      p2     ai1}
-        {sp2n    4.0  0.13 1 tn      p2     ai2}
-        {ipn_n   0.5  0.13 1 pn_n    pn     vss}
-    }}
-    {pmos {
         {sinsp   4.0  0.13 4 binp    p2_n   binn}
         {sresp_p 4.0  0.13 1 voutp   p2_n   bresp}
         {sress_p 4.0  0.13 1 bresp   p1_n   bresn}
@@ -368,6 +346,24 @@ set mos_rows {
         {fs2p    1.0  0.13 1 fb2     pn_n   tn}
     }}
     {nmos {
+        {so1n    2.0  0.13 1 ao1     p2     ao1b}
+        {so2n    2.0  0.13 1 ao2     p2     ao2b}
+        {sy1n    2.0  0.13 1 ao1b    pn     y1}
+        {sy3n    2.0  0.13 1 ao1b    pn_n   y2}
+        {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
+        {sy2n    2.0  0.13 1 ao2b    pn     y2}
+        {sry     1.0  0.13 1 y1      wrst   y2}
+        {srx1    0.5  0.13 1 x1      wrst   vcm}
+        {srx2    0.5  0.13 1 x2      wrst   vcm}
+        {sx1     2.0  0.13 1 w1      p2     x1}
+        {sx2     2.0  0.13 1 w2      p2     x2}
+        {sw1     4.0  0.13 1 ai1     pn     w1}
+        {sw3     4.0  0.13 1 ai1     pn_n   w2}
+        {sw4     4.0  0.13 1 ai2     pn_n   w1}
+        {sw2     4.0  0.13 1 ai2     pn     w2}
+        {sp2p    4.0  0.13 1 tp      p2     ai1}
+        {sp2n    4.0  0.13 1 tn      p2     ai2}
+        {ipn_n   0.5  0.13 1 pn_n    pn     vss}
         {sinsn   4.0  0.13 2 binp    p2     binn}
         {relp    5.0  0.13 2 tp      rel    vcm}
         {reln    5.0  0.13 2 tn      rel    vcm}
