@@ -509,7 +509,7 @@ foreach c $columns {
 }
 for {set i 0} {$i < 40} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {}]}
 
-set spine_x [dict create]
+set riser_x [dict create]
 foreach n [lsort [dict keys $channels_of]] {
     set cs [dict get $channels_of $n]
     if {[llength $cs] < 2} {continue}
@@ -532,14 +532,14 @@ foreach n [lsort [dict keys $channels_of]] {
         incr i
     }
     lset slots $best 1 [concat [lindex $slots $best 1] [list [list $c1 $c2]]]
-    dict set spine_x $n [lindex $slots $best 0]
+    dict set riser_x $n [lindex $slots $best 0]
 }
 
 # Tracks, packed from the left
 set span [dict create]
 dict for {key xs} $extent {
     lassign $key c n
-    if {[dict exists $spine_x $n]} {lappend xs [dict get $spine_x $n]}
+    if {[dict exists $riser_x $n]} {lappend xs [dict get $riser_x $n]}
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
@@ -580,21 +580,21 @@ dict for {c list} $span {
         lassign $item x1 x2 n
         set yt [track_y $c $n]
         hwire m3 $yt $x1 $x2
-        if {[dict exists $spine_x $n]} {square via3 [dict get $spine_x $n] $yt $wire}
+        if {[dict exists $riser_x $n]} {square via3 [dict get $riser_x $n] $yt $wire}
         dict set track_x1 $n [list $x1 $yt]
     }
 }
 
-dict for {n x} $spine_x {
+dict for {n x} $riser_x {
     set ys {}
     foreach c [dict get $channels_of $n] {lappend ys [track_y $c $n]}
     vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
-# Port labels, on the spine or else at the left end of the track
+# Port labels, on the riser or else at the left end of the track
 foreach p $ports {
-    if {[dict exists $spine_x $p]} {
-        set x [dict get $spine_x $p]
+    if {[dict exists $riser_x $p]} {
+        set x [dict get $riser_x $p]
         set ys {}
         foreach c [dict get $channels_of $p] {lappend ys [track_y $c $p]}
         set y [lindex [lsort -real $ys] 0]
