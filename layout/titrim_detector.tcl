@@ -398,7 +398,9 @@ set mos_rows {
 # Capacitor array, rows from the bottom up, {name w top bottom}. Opposite
 # units are point-symmetric about the centre, each two-unit input group
 # shares the centre, and a ring of dummies (plates joined, on vss) surrounds
-# them. "D" stands for a dummy.
+# them. "D" stands for a dummy. The 9 fF feedback capacitor takes the corner
+# above its switches: every femtofarad on its plates adds to the feedback
+# step, and a difference between them makes the two signs of the step unequal.
 set unit 14.1
 set cap_units [dict create \
     cin1p [list $unit tp binp]  cin2p [list $unit tp binp] \
@@ -407,9 +409,9 @@ set cap_units [dict create \
     cresn [list $unit tn bresn] cdacn [list $unit tn bdacn] \
     ci1 [list $unit x1 y1] ci2 [list $unit x2 y2] cf {2.4 fa fb}]
 set cap_plan {
-    {D D     D     D     D     D}
+    {D D     D     D     D     cf}
     {D cin1p cresp cdacn cin1n D}
-    {D cf    ci1   ci2   D     D}
+    {D D     ci1   ci2   D     D}
     {D cin2n cdacp cresn cin2p D}
     {D D     D     D     D     D}
 }
@@ -495,6 +497,13 @@ foreach p $ports {
     }
 }
 
+# Quiet nets carry the integrator's charge after the PN swap, the feedback
+# capacitor's plates and the summing nodes. A few femtofarads from a residue
+# or a decision line onto one of them gave the extracted detector an offset
+# of many feedback steps, so each gets a track of its own with an empty track
+# above it, and a riser with its neighbouring slots left empty.
+set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb fa2 fb2}
+
 # Risers take the free slot nearest the middle of their terminals
 set slots {}
 set i 0
@@ -518,20 +527,23 @@ foreach n [lsort [dict keys $channels_of]] {
     set xs {}
     foreach c $cs {set xs [concat $xs [dict get $extent "$c $n"]]}
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set reach [expr {$n in $quiet ? 1 : 0}]
     set best -1
-    set i 0
-    foreach slot $slots {
-        lassign $slot x used
+    for {set i $reach} {$i < [llength $slots] - $reach} {incr i} {
+        set x [lindex $slots $i 0]
         set free 1
-        foreach span $used {
-            if {$c1 <= [lindex $span 1] && $c2 >= [lindex $span 0]} {set free 0}
+        for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
+            foreach span [lindex $slots $j 1] {
+                if {$c1 <= [lindex $span 1] && $c2 >= [lindex $span 0]} {set free 0}
+            }
         }
         if {$free && ($best < 0 || abs($x - $middle) < abs([lindex $slots $best 0] - $middle))} {
             set best $i
         }
-        incr i
     }
-    lset slots $best 1 [concat [lindex $slots $best 1] [list [list $c1 $c2]]]
+    for {set j [expr {$best - $reach}]} {$j <= $best + $reach} {incr j} {
+        lset slots $j 1 [concat [lindex $slots $j 1] [list [list $c1 $c2]]]
+    }
     dict set riser_x $n [lindex $slots $best 0]
 }
 
@@ -548,9 +560,18 @@ dict for {key xs} $extent {
 set track_index [dict create]
 dict for {c list} $span {
     set ends {}
+    foreach item [lsort -index 2 $list] {
+        lassign $item x1 x2 n
+        if {$n in $quiet} {
+            dict set track_index $c $n [llength $ends]
+            lappend ends 1e9 1e9
+        }
+    }
+    set first [llength $ends]
     foreach item [lsort -real -index 0 $list] {
         lassign $item x1 x2 n
-        set t 0
+        if {$n in $quiet} {continue}
+        set t $first
         while {$t < [llength $ends] && [lindex $ends $t] > $x1 - 1.0} {incr t}
         if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
         dict set track_index $c $n $t
