@@ -50,8 +50,8 @@ xb1p vinp c1p p1 p1_n supply 0 titrim_bootstrap scale=1
 xb2p vinp c2p p1 p1_n supply 0 titrim_bootstrap scale=1
 xb1n vinn c1n p1 p1_n supply 0 titrim_bootstrap scale=1
 xb2n vinn c2n p1 p1_n supply 0 titrim_bootstrap scale=1
-xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.7
-xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.7
+xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.66
+xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.66
 xboost p1e p1e_n common rel supply 0 titrim_booster
 
 * MDAC with only its z switches used: they take C1 and C2 to vcm in p2 while the summing nodes float
@@ -74,10 +74,16 @@ cwbinp binp 0 50f
 cwbinn binn 0 50f
 
 * Bench-only switches take the detector's input plates to vcm in p2, as z does for C1 and C2.
-* They are open, and add no capacitance, until p1 has fallen.
-* A smooth conductance, because an ideal switch stalled the time step at start-up.
+* They are open, and add no capacitance, until p1 has fallen. Each is a smooth conductance, because
+* an ideal switch stalled the time step at start-up.
 bholdp binp common i = v(binp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
 bholdn binn common i = v(binn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+* Hold the residue and DAC plates at vcm in p2 as well. They float once p1 falls, and left floating they
+* carried the top plates' swing at the fall of p1 into the reading (360 ps of apparent skew at tt).
+bholdrp xdet.bresp common i = v(xdet.bresp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholdrn xdet.bresn common i = v(xdet.bresn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholddp xdet.bdacp common i = v(xdet.bdacp,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
+bholddn xdet.bdacn common i = v(xdet.bdacn,common) * 5m / (1 + exp((0.5*vdd - v(p2))/0.02))
 
 * Bench-only merged equivalent of a trim array at code 64: the bridge capacitor and 57 and 56 unit
 * switch sets (m=) load each bottom plate within 2% of the 127-unit array at tt (144 fF against 142 fF),
