@@ -463,7 +463,7 @@ proc place_all {} {
     }
     set previous_cy {}
     foreach row $::cap_rows {
-        set bottom [expr {$previous_cy eq {} ? $y : $previous_cy - 6.0}]
+        set bottom [expr {$previous_cy eq {} ? $y : $previous_cy + 8.2}]
         set cy [expr {[channel_top $r $bottom] + 9.65}]
         if {$previous_cy ne {} && $cy < $previous_cy + $::cap_pitch_y} {
             set cy [expr {$previous_cy + $::cap_pitch_y}]
@@ -501,7 +501,11 @@ foreach p $ports {
 # capacitor's plates and the summing nodes. A few femtofarads from a residue
 # or a decision line onto one of them gave the extracted detector an offset
 # of many feedback steps, so each gets a track of its own with an empty track
-# above it, and a riser with its neighbouring slots left empty.
+# above it, and a riser with its neighbouring slots left empty. Where their
+# risers climb into the capacitor array they take only the middle slots of a
+# column, which pass between the plates rather than under them, and each
+# capacitor row's channel runs in the gap above the row below it for the
+# same reason.
 set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb fa2 fb2}
 
 # Risers take the free slot nearest the middle of their terminals
@@ -513,10 +517,10 @@ foreach c $columns {
         lassign $b column row
         if {$column == $i} {lappend used [list $row $row]}
     }
-    foreach o $column_slots {lappend slots [list [expr {$c + $o}] $used]}
+    foreach o $column_slots {lappend slots [list [expr {$c + $o}] $used [expr {abs($o) < 0.5}]]}
     incr i
 }
-for {set i 0} {$i < 40} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {}]}
+for {set i 0} {$i < 60} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {} 1]}
 
 set riser_x [dict create]
 foreach n [lsort [dict keys $channels_of]] {
@@ -530,8 +534,8 @@ foreach n [lsort [dict keys $channels_of]] {
     set reach [expr {$n in $quiet ? 1 : 0}]
     set best -1
     for {set i $reach} {$i < [llength $slots] - $reach} {incr i} {
-        set x [lindex $slots $i 0]
-        set free 1
+        lassign [lindex $slots $i] x used clear
+        set free [expr {$clear || !$reach || $c2 <= [llength $mos_rows]}]
         for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
             foreach span [lindex $slots $j 1] {
                 if {$c1 <= [lindex $span 1] && $c2 >= [lindex $span 0]} {set free 0}
