@@ -128,7 +128,7 @@ proc row_height {devices} {
 }
 
 # Guard ring: substrate ties around an NMOS row, well ties in the N-well
-# around a PMOS row. Its centre line lies $ring_margin outside the devices.
+# around a PMOS row, about 1.3 um outside the devices.
 proc guard {type x1 y1 x2 y2 row} {
     if {$type eq "nmos"} {
         set parameters [dict merge $sg13g2::ruleset \
