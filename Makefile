@@ -7,9 +7,9 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl test bench signoff crossings clean
+.PHONY: all setup rtl test bench signoff crossings layout layout-plot clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -48,6 +48,21 @@ build/crossings/%.txt:
 	    signoff sim crossings/titrim_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 \
 	        || echo "$* at $$corner: the run failed" >> $@; \
 	done
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/titrim_detector.gds
+
+build/layout/titrim_detector.gds: layout/titrim_detector.tcl cells/titrim_detector.spice
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/titrim_detector.tcl < /dev/null > build/titrim_detector.magic.log 2>&1 \
+		|| (tail -20 build/titrim_detector.magic.log; exit 1)
+	test -s $@
+
+# The committed picture is remade by hand after a layout change
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/titrim_detector.gds doc/plots/titrim_detector_layout.png
 
 clean:
 	rm -rf build
