@@ -311,3 +311,61 @@ its input pair off when its summing nodes are low and nothing resets them. At ss
 titrim_booster left its output near 0 V in p1 (1.04 V at ss_1v08_85c), so the release switches never reset
 the summing nodes, and settle read 14% at ss_1v08_0c and 1.39% at ss_1v08_85c. The booster must lift the
 release gates at every corner, and the stage's start-up from a cold supply is checked by the startup bench.
+
+Booster returned its boost to the supply
+----------------------------------------
+
+The first titrim_booster gated its precharge PMOS from its own output, which carries the release gates and
+rises slowly. The precharge switch stayed on through the rising edge and handed most of the boost back to
+vdd, so ``rel`` reached only 1.34 V at tt. The precharge switch now has its own lightly loaded gate node,
+which follows the boosted plate within picoseconds.
+
+Booster never boosted at the slow cold corner
+---------------------------------------------
+
+The booster's output switch gate (``drive``) went to vcm through an NMOS with 0.48 V of gate drive at
+ss_1v08_0c, below its threshold. The output switch stayed off, ``rel`` stayed near 0 V, and neither the
+MDAC nor the detector sampled at all (frontend_skew found no held signal). ``drive`` now goes to vcm through
+a transmission gate, and ``rel`` reaches 1.49 V there.
+
+Skew that was the readout's own
+-------------------------------
+
+Three readouts of the skew bench measured themselves instead of the front end. Residue and DAC plates of
+the detector left floating after p1 carried the top plates' swing at that edge into the reading (360 ps).
+Held summing nodes at ±0.25 V steered the OTA's input pair, whose nonlinear input capacitance scattered the
+MDAC's reading by 1.5 mV, several picoseconds of fitted delay, and 50 ps in one mismatch sample. Samples
+near the sine's peaks turned a 1% gain change into hundreds of picoseconds. The bench now clamps every
+detector bottom plate to vcm for the reading, reads the MDAC's sample through its own amplify phase with the
+DAC level that keeps the residue in range, and places the releases near the sine's level crossings.
+
+Detector input bootstraps sized by capacitance alone sampled late
+-----------------------------------------------------------------
+
+Scaled by capacitance alone, the detector's input bootstraps would be 0.575 of the MDAC's. That sampled 12
+to 27 ps late over the corners, and 0.69 sampled 7 to 9 ps early, because the top-plate nodes carry different
+parasitics. Scale 0.66 centres the four corners.
+
+Detector integrator common mode spread over the corners
+-------------------------------------------------------
+
+The NMOS-input titrim_det_ota first took its folding current from ibias alone, and the branch current was
+left to mirror errors. Its output common mode ranged from 0.30 to 0.69 V over the corners. The source current
+is now mirrored from replicas of the tail and the sink, and the spread is 0.59 to 0.75 V.
+
+Integrator loop pole from narrow gates at vcm
+---------------------------------------------
+
+Narrow transmission gates at vcm between the detector's summing node and its amplifier put a pole near unity
+gain, 21 degrees of margin at ss_1v08_0c (det_ota_ac). Wider gates and a smaller input pair fixed it. The
+wider gates add switch charge after the PN swap, which the detector offset row is meant to measure.
+
+Extracted detector counted the same sign for both errors
+--------------------------------------------------------
+
+The first full layout made the extracted detector count -19 for both signs of a 16-step error at tt, with a
+234 mV integrator peak. The 9 fF feedback capacitor's plates carried 40 to 50 fF of wiring, and the residue
+and decision lines coupled a few fF onto the integrator's inputs after the PN swap. Moving the feedback
+capacitor over its switches and giving the integrator's nets tracks with empty neighbours brought the count
+to +1 and +1. The rest came from integrator wires under the bottom plates of the residue and DAC capacitors
+(1.6 fF each). Running those channels in the gaps between capacitor rows gave -1 and +1, both correct.
