@@ -37,14 +37,6 @@ xbufy b y vdd vss sg13g2_inv_1
 xsetp outp b outn vdd vss sg13g2_nor2_1
 xsetn outn a outp vdd vss sg13g2_nor2_1
 
-* estimated wire loads
-Cw_p p vss 1f
-Cw_tail tail vss 1f
-Cw_q q vss 1f
-Cw_x x vss 1f
-Cw_y y vss 1f
-Cw_a a vss 1f
-Cw_b b vss 1f
-Cw_outp outp vss 3f
-Cw_outn outn vss 3f
+* No estimated wire loads here: the detector draws this comparator, and its extraction gives the wiring
+* that LVS would refuse as ideal capacitors. The sub-ADC carries the loads of its comparators' ports.
 .ends titrim_comparator
