@@ -25,20 +25,22 @@ Xbf vbf vbf bfs vdd sg13_lv_pmos w=13.8u l=0.5u ng=2 ad=2.001p as=4.002p pd=14.3
 Xbfr bfs vdd vss rppd w=1u l=16u
 
 * common-mode reference
-* vcmref is the control voltage at which the folding nodes balance with the outputs at vcm. A tenth-scale
+* vcmref is the control voltage at which the folding nodes balance with the outputs at vcm. A fifth-scale
 * copy of one folding node, drawn with the main devices' finger widths, (fixed source, steered source, PMOS cascode, NMOS sink and half the tail)
-* finds the steered current it needs, and a tenth-scale copy of the control path turns it into a gate voltage.
-Xrn_sink rnk ibias vss vss sg13_lv_nmos w=36.6u l=2u ng=7 ad=6.065p as=6.065p pd=44.15u ps=44.15u $ NMOS sink plus half the tail, scaled by a tenth
-Xrn_casc rd vbnc rnk vss sg13_lv_nmos w=90u l=0.5u ng=9 ad=14.5p as=14.5p pd=102.9u ps=102.9u $ keeps the copy at the sinks' drain voltage
-Xrp rf vbf rps vdd sg13_lv_pmos w=19.7u l=0.5u ng=2 ad=2.856p as=5.713p pd=20.28u ps=40.56u $ fixed folding source, scaled; both copies trimmed by 1.5% for their lower drain-source voltage
-Xrpr rps vdd vss rppd w=7.25u l=80u
-Xrc rf rd rcs vdd sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ steered source, its gate closes the copy's balance
-Xrcr rcs vdd vss rppd w=2u l=75u
-Xrk rd vbpc rf vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u $ PMOS cascode at the density of the main one, since it also carries the input current
-Xrm vcmref rd rms vdd sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ control-path copy, carries the steered current needed
-Xrmr rms vdd vss rppd w=2u l=75u
-Xcr vcmref vcmref crs vss sg13_lv_nmos w=1.5u l=0.5u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ copy of the control device; its gate voltage is the reference
-Xcrs crs vss vss rppd w=2u l=75u
+* finds the steered current it needs, and a fifth-scale copy of the control path turns it into a gate voltage.
+* A tenth-scale copy took over 300 ns to settle from a cold supply and gave way to the refresh capacitors'
+* charge, which held the output common mode 10 mV off for the first judged cycles.
+Xrn_sink rnk ibias vss vss sg13_lv_nmos w=73.2u l=2u ng=14 ad=12.13p as=12.13p pd=88.3u ps=88.3u $ NMOS sink plus half the tail, scaled by a fifth
+Xrn_casc rd vbnc rnk vss sg13_lv_nmos w=180u l=0.5u ng=18 ad=29p as=29p pd=205.8u ps=205.8u $ keeps the copy at the sinks' drain voltage
+Xrp rf vbf rps vdd sg13_lv_pmos w=39.4u l=0.5u ng=4 ad=5.712p as=11.426p pd=40.56u ps=81.12u $ fixed folding source, scaled; both copies trimmed by 1.5% for their lower drain-source voltage
+Xrpr rps vdd vss rppd w=14.5u l=80u
+Xrc rf rd rcs vdd sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=17.16u ps=17.16u $ steered source, its gate closes the copy's balance
+Xrcr rcs vdd vss rppd w=4u l=75u
+Xrk rd vbpc rf vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=11.6p as=17.4p pd=82.32u ps=123.48u $ PMOS cascode at the density of the main one, since it also carries the input current
+Xrm vcmref rd rms vdd sg13_lv_pmos w=7.8u l=0.5u ng=2 ad=1.131p as=2.262p pd=8.38u ps=16.76u $ control-path copy, carries the steered current needed
+Xrmr rms vdd vss rppd w=4u l=75u
+Xcr vcmref vcmref crs vss sg13_lv_nmos w=4.5u l=0.75u ng=2 ad=0.653p as=1.305p pd=5.08u ps=10.16u $ copy of the control device; its gate voltage is the reference
+Xcrs crs vss vss rppd w=4u l=75u
 Xcrc vcmref vss cap_cmim w=18u l=18u $ holds the reference against the CMFB's switch charge
 
 * first stage
@@ -54,7 +56,7 @@ Xpsa fa vbf psa vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=29p as=31.9p pd=205.8u p
 Xpsar psa vdd vss rppd w=7.25u l=8u
 Xpsb fb vbf psb vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=29p as=31.9p pd=205.8u ps=226.4u $ fixed folding source
 Xpsbr psb vdd vss rppd w=7.25u l=8u
-Xpca fa vpcm pca vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ about 45 uA steered by the common-mode loop, a small share so its noise stays low
+Xpca fa vpcm pca vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ about 90 uA steered by the common-mode loop, a small share so its noise stays low
 Xpcar pca vdd vss rppd w=2u l=7.5u
 Xpcb fb vpcm pcb vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ steered folding source
 Xpcbr pcb vdd vss rppd w=2u l=7.5u
@@ -66,7 +68,7 @@ Xnsa sa ibias vss vss sg13_lv_nmos w=138u l=2u ng=28 ad=20.01p as=21.44p pd=146.
 Xnsb sb ibias vss vss sg13_lv_nmos w=138u l=2u ng=28 ad=20.01p as=21.44p pd=146.1u ps=156.6u $ NMOS sink
 
 * common-mode control
-Xcm cmd vcmfb cms vss sg13_lv_nmos w=15u l=0.5u ng=10 ad=2.175p as=2.61p pd=17.9u ps=21.48u $ about 45 uA at the CMFB reference voltage
+Xcm cmd vcmfb cms vss sg13_lv_nmos w=22.5u l=0.75u ng=10 ad=3.263p as=3.915p pd=25.4u ps=30.48u $ about 90 uA at the CMFB reference voltage; 0.75 um, as its drain sits up to 0.2 V from the copy's
 Xcms cms vss vss rppd w=2u l=7.5u
 Xcmc vpcm vbic cmd vss sg13_lv_nmos w=15u l=0.5u ng=10 ad=2.175p as=2.61p pd=17.9u ps=21.48u $ cascode fixes the control device's drain voltage, so the CM reference holds at any vdd
 Xpd vpcm vpcm pds vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ inverts the control sign, one to one into each folding node
