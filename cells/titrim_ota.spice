@@ -6,7 +6,9 @@ Xbias ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=2.9p as=4.35p pd=21.16
 Xdet ibias_det ibias vss vss sg13_lv_nmos w=9u l=2u ng=2 ad=1.305p as=2.61p pd=9.58u ps=19.16u $ 10 uA to the detector OTA; narrower than half the master because its drain sits near 0.7 V
 Xbp_sink bpk ibias vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=3.48p as=5.22p pd=25.16u ps=37.74u $ 24 uA reference for the second-stage loads and the input cascode bias
 Xbp_casc vbp vbnc bpk vss sg13_lv_nmos w=23u l=1u ng=2 ad=3.335p as=6.67p pd=23.58u ps=47.16u $ cascode holds the reference at the sinks' drain voltage, so the currents balance at any vdd
-Xbp vbp vbp vdd vdd sg13_lv_pmos w=75u l=1u ng=6 ad=10.88p as=14.5p pd=76.74u ps=102.3u $ PMOS diode, same length and density as the second-stage loads
+Xbp vbp vbp bps vdd sg13_lv_pmos w=75u l=1u ng=6 ad=10.88p as=14.5p pd=76.74u ps=102.3u $ PMOS diode, same length and density as the second-stage loads
+* every source on vbp carries the loads' degeneration, scaled to its current
+Xbpr bps vdd vss rppd w=2u l=9.3u
 Xbpc_sink vbpc ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u $ 10 uA for the PMOS cascode gate
 Xbpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ weak long diode puts the PMOS cascode sources 0.3 V below vdd
 * Feed the NMOS cascode replica from vbpc, never from vbp: vbp needs this cascode bias to carry any
@@ -14,7 +16,8 @@ Xbpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58
 Xbnc_src vbnc vbpc vdd vdd sg13_lv_pmos w=2.4u l=2u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ 12 uA, same length and density as the vbpc diode
 Xbnc vbnc vbnc bnc vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=4.64p as=6.96p pd=33.16u ps=49.74u $ replica of the NMOS cascode at its current density
 Xbnc_low bnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u ad=0.928p as=0.928p pd=6.98u ps=6.98u $ runs in triode and sets the sink drain voltage near 0.15 V
-Xbic_src vbic vbp vdd vdd sg13_lv_pmos w=37.5u l=1u ng=3 ad=7.25p as=7.25p pd=51.16u ps=51.16u $ 12 uA for the input cascode gate
+Xbic_src vbic vbp bics vdd sg13_lv_pmos w=37.5u l=1u ng=3 ad=7.25p as=7.25p pd=51.16u ps=51.16u $ 12 uA for the input cascode gate
+Xbic_srcr bics vdd vss rppd w=1u l=9.3u
 Xbic1 vbic vbic bic vss sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ two diodes stacked on the tail node hold the input pair drain-source voltage over corners
 Xbic2 bic bic tail vss sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ lower diode of the stack, its 12 uA joins the tail current
 
@@ -25,20 +28,22 @@ Xbf vbf vbf bfs vdd sg13_lv_pmos w=13.8u l=0.5u ng=2 ad=2.001p as=4.002p pd=14.3
 Xbfr bfs vdd vss rppd w=1u l=16u
 
 * common-mode reference
-* vcmref is the control voltage at which the folding nodes balance with the outputs at vcm. A tenth-scale
+* vcmref is the control voltage at which the folding nodes balance with the outputs at vcm. A fifth-scale
 * copy of one folding node, drawn with the main devices' finger widths, (fixed source, steered source, PMOS cascode, NMOS sink and half the tail)
-* finds the steered current it needs, and a tenth-scale copy of the control path turns it into a gate voltage.
-Xrn_sink rnk ibias vss vss sg13_lv_nmos w=36.6u l=2u ng=7 ad=6.065p as=6.065p pd=44.15u ps=44.15u $ NMOS sink plus half the tail, scaled by a tenth
-Xrn_casc rd vbnc rnk vss sg13_lv_nmos w=90u l=0.5u ng=9 ad=14.5p as=14.5p pd=102.9u ps=102.9u $ keeps the copy at the sinks' drain voltage
-Xrp rf vbf rps vdd sg13_lv_pmos w=19.7u l=0.5u ng=2 ad=2.856p as=5.713p pd=20.28u ps=40.56u $ fixed folding source, scaled; both copies trimmed by 1.5% for their lower drain-source voltage
-Xrpr rps vdd vss rppd w=7.25u l=80u
-Xrc rf rd rcs vdd sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ steered source, its gate closes the copy's balance
-Xrcr rcs vdd vss rppd w=2u l=75u
-Xrk rd vbpc rf vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u $ PMOS cascode at the density of the main one, since it also carries the input current
-Xrm vcmref rd rms vdd sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ control-path copy, carries the steered current needed
-Xrmr rms vdd vss rppd w=2u l=75u
-Xcr vcmref vcmref crs vss sg13_lv_nmos w=1.5u l=0.5u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ copy of the control device; its gate voltage is the reference
-Xcrs crs vss vss rppd w=2u l=75u
+* finds the steered current it needs, and a fifth-scale copy of the control path turns it into a gate voltage.
+* A tenth-scale copy took over 300 ns to settle from a cold supply and gave way to the refresh capacitors'
+* charge, which held the output common mode 10 mV off for the first judged cycles.
+Xrn_sink rnk ibias vss vss sg13_lv_nmos w=73.2u l=2u ng=14 ad=12.13p as=12.13p pd=88.3u ps=88.3u $ NMOS sink plus half the tail, scaled by a fifth
+Xrn_casc rd vbnc rnk vss sg13_lv_nmos w=180u l=0.5u ng=18 ad=29p as=29p pd=205.8u ps=205.8u $ keeps the copy at the sinks' drain voltage
+Xrp rf vbf rps vdd sg13_lv_pmos w=39.4u l=0.5u ng=4 ad=5.712p as=11.426p pd=40.56u ps=81.12u $ fixed folding source, scaled; both copies trimmed by 1.5% for their lower drain-source voltage
+Xrpr rps vdd vss rppd w=14.5u l=80u
+Xrc rf rd rcs vdd sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=17.16u ps=17.16u $ steered source, its gate closes the copy's balance
+Xrcr rcs vdd vss rppd w=4u l=75u
+Xrk rd vbpc rf vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=11.6p as=17.4p pd=82.32u ps=123.48u $ PMOS cascode at the density of the main one, since it also carries the input current
+Xrm vcmref rd rms vdd sg13_lv_pmos w=7.8u l=0.5u ng=2 ad=1.131p as=2.262p pd=8.38u ps=16.76u $ control-path copy, carries the steered current needed
+Xrmr rms vdd vss rppd w=4u l=75u
+Xcr vcmref vcmref crs vss sg13_lv_nmos w=4.5u l=0.75u ng=2 ad=0.653p as=1.305p pd=5.08u ps=10.16u $ copy of the control device; its gate voltage is the reference
+Xcrs crs vss vss rppd w=4u l=75u
 Xcrc vcmref vss cap_cmim w=18u l=18u $ holds the reference against the CMFB's switch charge
 
 * first stage
@@ -54,7 +59,7 @@ Xpsa fa vbf psa vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=29p as=31.9p pd=205.8u p
 Xpsar psa vdd vss rppd w=7.25u l=8u
 Xpsb fb vbf psb vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=29p as=31.9p pd=205.8u ps=226.4u $ fixed folding source
 Xpsbr psb vdd vss rppd w=7.25u l=8u
-Xpca fa vpcm pca vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ about 45 uA steered by the common-mode loop, a small share so its noise stays low
+Xpca fa vpcm pca vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ about 90 uA steered by the common-mode loop, a small share so its noise stays low
 Xpcar pca vdd vss rppd w=2u l=7.5u
 Xpcb fb vpcm pcb vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ steered folding source
 Xpcbr pcb vdd vss rppd w=2u l=7.5u
@@ -66,7 +71,7 @@ Xnsa sa ibias vss vss sg13_lv_nmos w=138u l=2u ng=28 ad=20.01p as=21.44p pd=146.
 Xnsb sb ibias vss vss sg13_lv_nmos w=138u l=2u ng=28 ad=20.01p as=21.44p pd=146.1u ps=156.6u $ NMOS sink
 
 * common-mode control
-Xcm cmd vcmfb cms vss sg13_lv_nmos w=15u l=0.5u ng=10 ad=2.175p as=2.61p pd=17.9u ps=21.48u $ about 45 uA at the CMFB reference voltage
+Xcm cmd vcmfb cms vss sg13_lv_nmos w=22.5u l=0.75u ng=10 ad=3.263p as=3.915p pd=25.4u ps=30.48u $ about 90 uA at the CMFB reference voltage; 0.75 um, as its drain sits up to 0.2 V from the copy's
 Xcms cms vss vss rppd w=2u l=7.5u
 Xcmc vpcm vbic cmd vss sg13_lv_nmos w=15u l=0.5u ng=10 ad=2.175p as=2.61p pd=17.9u ps=21.48u $ cascode fixes the control device's drain voltage, so the CM reference holds at any vdd
 Xpd vpcm vpcm pds vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u ps=51.48u $ inverts the control sign, one to one into each folding node
@@ -75,8 +80,11 @@ Xpdr pds vdd vss rppd w=2u l=7.5u
 * second stage
 Xdra outp o1a vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u $ 190 uA driver, 0.7 um so its gate sits high enough for the NMOS cascode
 Xdrb outn o1b vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u $ common-source driver
-Xlda outp vbp vdd vdd sg13_lv_pmos w=600u l=1u ng=60 ad=87p as=89.9p pd=617.4u ps=638u $ 190 uA load, wide so it stays saturated at 0.9 V out and 1.08 V
-Xldb outn vbp vdd vdd sg13_lv_pmos w=600u l=1u ng=60 ad=87p as=89.9p pd=617.4u ps=638u $ load
+Xlda outp vbp lsa vdd sg13_lv_pmos w=600u l=1u ng=60 ad=87p as=89.9p pd=617.4u ps=638u $ 190 uA load, wide so it stays saturated at 0.9 V out and 1.08 V
+Xldb outn vbp lsb vdd sg13_lv_pmos w=600u l=1u ng=60 ad=87p as=89.9p pd=617.4u ps=638u $ load
+* 150 ohm under each load halves its noise at a 30 mV cost in swing
+Xldar lsa vdd vss rppd w=12u l=7u
+Xldbr lsb vdd vss rppd w=12u l=7u
 
 * cascode compensation: Cc feeds back into the NMOS cascode's source, so there is no right-half-plane zero to cancel
 Xcca sa outp cap_cmim w=51.6u l=51.6u
