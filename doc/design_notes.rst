@@ -369,3 +369,41 @@ and decision lines coupled a few fF onto the integrator's inputs after the PN sw
 capacitor over its switches and giving the integrator's nets tracks with empty neighbours brought the count
 to +1 and +1. The rest came from integrator wires under the bottom plates of the residue and DAC capacitors
 (1.6 fF each). Running those channels in the gaps between capacitor rows gave -1 and +1, both correct.
+
+Output common mode started slowly
+---------------------------------
+
+The settle bench read the output common mode 75 mV from vcm at tt, although the CMFB's settled point was
+within a few millivolts. The refresh capacitors were half the sense capacitors, so each p1 removed only a
+third of the error, and the tenth-scale common-mode reference took over 300 ns to settle while the refresh
+charge dragged it. The gates on the control node added about 4 mV at every p1 opening. The refresh
+capacitors are now 650 fF, four times the sense capacitors, the gates are wider with 3:4 NMOS to PMOS, the
+reference is a fifth-scale copy, and the control device is 0.75 um long. The error is 2 to 7 mV at the four
+corners (settle, ``signoff sim``).
+
+Common-mode reference off at the supply ends
+--------------------------------------------
+
+The control device's drain sits at the cascode node (0.36 V at 1.08 V, 0.54 V at ff), while its copy's drain
+is the reference itself. At 0.5 um that cost about 50 mV per volt, +8 mV at ss_1v08_0c and -10 mV at
+ff_1v32_85c. A cascoded copy matched the drains but coupled the input common mode into the reference, and
+from a cold start it held the output about 300 mV low for 400 ns. The control device went to 0.75 um instead.
+
+Load degeneration moved the common mode
+---------------------------------------
+
+Resistors under the second-stage loads shifted vbp, and the undegenerated source of the input cascode bias on
+the same line then carried more current. The folding balance moved and the output common mode went to
+-12 mV at tt and -15 mV at ff. Every source on vbp now has a resistor scaled to its current.
+
+Noise above the row after three attempts
+----------------------------------------
+
+The noise row reads 117.7 to 121.1 uV at 85 C against 100 uV (noise bench, ``signoff sim``). The sampled
+part is 70 to 77 uV, close to kT(C1 + C2 + Cp), and the amplify part 89 to 99 uV against its 62 uV budget.
+Twice as wide p2 feedback and DAC switches took the amplify part at tt from 101.8 to 96.2 uV, and 150 ohm
+under each second-stage load took it to 92.3 uV. Cc of 6 pF with about 1.5 times the input gm gave 93.0 uV
+at 1.59 mA and 48 fF more on the summing nodes, and was not kept. The per-device shares barely moved between
+the attempts: input pair 16%, NMOS cascodes 13%, loads 17%, fixed sources 15.5%, and the MDAC's z2 and f1
+switches 15.6%. Reaching 100 uV needs 2 to 2.4 times less amplify-phase noise power, which these steps did
+not approach within the power row.
