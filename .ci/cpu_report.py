@@ -22,10 +22,13 @@ def read_seconds(path):
 
 def bench_times(folder):
     """Runs, timed runs and CPU seconds of each bench below folder/spec."""
-    spec = pathlib.Path(folder) / "spec"
-    if not spec.is_dir():
-        raise ValueError(f"{spec} does not exist")
+    folder = pathlib.Path(folder)
+    if not (folder / "report.json").is_file():
+        raise ValueError(f"{folder} holds no sign-off report")
+    spec = folder / "spec"
     table = collections.defaultdict(lambda: [0, 0, 0.0])
+    if not spec.is_dir():
+        return {}
     for run in sorted(spec.rglob("*")):
         if not run.is_dir():
             continue
@@ -37,8 +40,6 @@ def bench_times(folder):
         if (run / "cpu_seconds").exists():
             table[bench][1] += 1
             table[bench][2] += read_seconds(run / "cpu_seconds")
-    if not table:
-        raise ValueError(f"no runs below {spec}")
     return dict(table)
 
 
@@ -50,8 +51,12 @@ def main():
     grand = 0.0
     for folder in args.folders:
         print(f"CPU time of {folder}:")
+        table = bench_times(folder)
+        if not table:
+            print("  no bench runs")
+            continue
         print(f"  {'bench':<16} {'runs':>5} {'timed':>6} {'CPU min':>8}")
-        for bench, (runs, timed, seconds) in sorted(bench_times(folder).items(), key=lambda item: -item[1][2]):
+        for bench, (runs, timed, seconds) in sorted(table.items(), key=lambda item: -item[1][2]):
             print(f"  {bench:<16} {runs:>5} {timed:>6} {seconds / 60:>8.1f}")
             untimed += runs - timed
             grand += seconds

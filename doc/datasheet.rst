@@ -17,11 +17,18 @@ becomes −PN·δ·(Vref − |Vin|), a PN-modulated quantity whose sign is the s
 +1, so that cycle's error is scrambled by PN in the detector instead of adding a sign that follows the input.
 
 The polarity detector samples the input, the residue and D·Vref on its own 300 fF unit capacitors in the
-ratio 2 : 1 : 1, so only Vres − 2·Vin + D·Vref reaches its integrator. Its input capacitors share the MDAC's
-sampled node and the p1e edge that ends the sample. It swaps the charge by PN at both ends of its
-integrating capacitors, which turns the ratio error into a DC and chops the amplifier, its switches and the
-feedback charge. The integrator is reset at the start of each window and the first feedback is forced
-positive, so the sign of the window's input sum is the majority of its N + 1 decisions.
+ratio 2 : 1 : 1, so only Vres − 2·Vin + D·Vref reaches its integrator. The subtraction is only as good as the
+match between the instants at which the detector and C1 and C2 take the input, so the detector's input
+network is a scaled copy of the MDAC's. Each capacitor group (C1 and C2 on each side, and the detector's
+input pair on each side) has its own bootstrapped switch from the input pin, scaled to its capacitance
+(``titrim_bootstrap`` with ``scale`` 1 for C1 or C2 and 0.66 for the detector's 600 fF pair). Every top plate
+is released to vcm by NMOS switches whose gates ``titrim_booster`` lifts to about vcm + vdd during p1, and
+the falling edge of that line (``rel``) ends the sample. The OTA is off the summing nodes in p1. It is reset
+by shorting its outputs and its first-stage outputs, so nothing but the release switches sets the sampling
+instant. The detector swaps the charge by PN at both ends of its integrating capacitors, which turns the
+ratio error into a DC and chops the amplifier, its switches and the feedback charge. The integrator is reset
+at the start of each window and the first feedback is forced positive, so the sign of the window's input
+sum is the majority of its N + 1 decisions.
 
 The logic (``titrim_ctrl``) counts those decisions. It accumulates the signed count over windows and moves
 the 7-bit thermometer trim code by one step when the sum reaches 1, 1, 2 or 4 for windows of 32, 128, 1024 or
@@ -96,11 +103,14 @@ Timing
 ------
 
 A cycle is 100 ns. p1 is high while clk is high. At the falling clk edge the sub-ADC comparators latch,
-p1e falls 0.2 to 0.45 ns later and ends the sample, and p1 follows 0.6 to 1.2 ns after p1e. p2 rises 1.2 to
-2.2 ns after p1 and lasts at least 46.5 ns. The detector decides when p2 falls, and the logic takes that
-decision at the next falling clk edge. PN and win_start change just after the rising clk edge, while the
-detector's capacitors are off its integrator. These figures come from ``signoff sim`` of the ``clk_timing``
-bench on the schematic at the four corners, with the real sub-ADC and swap as the clock generator's load.
+p1e falls 0.2 to 0.45 ns later, and the booster's ``rel`` line follows it down and ends the sample. The
+detector and C1 and C2 hold their charge from about 0.34 ns (ff_1v32_85c) to 0.59 ns (ss_1v08_0c) after
+the midpoint of the ``rel`` edge. p1 follows 0.6 to 1.2 ns after p1e and opens the bootstrapped switches
+and the OTA's reset shorts. p2 rises 1.2 to 2.2 ns after p1 and lasts at least 46.5 ns. The detector decides
+when p2 falls, and the logic takes that decision at the next falling clk edge. PN and win_start change just
+after the rising clk edge, while the detector's capacitors are off its integrator. The clock figures come
+from ``signoff sim`` of the ``clk_timing`` bench on the schematic at the four corners, and the hold delays
+from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 
 Results
 -------

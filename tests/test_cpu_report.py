@@ -11,6 +11,7 @@ spec.loader.exec_module(cpu_report)
 
 
 def run(folder, bench, corner, lines):
+    (folder / "report.json").write_text("{}")
     path = folder / "spec" / bench / corner
     path.mkdir(parents=True)
     (path / "run.log").write_text("")
@@ -42,6 +43,13 @@ def test_garbled_line_fails(tmp_path):
         cpu_report.bench_times(tmp_path)
 
 
-def test_missing_folder_fails(tmp_path):
+def test_missing_report_fails(tmp_path):
     with pytest.raises(ValueError):
         cpu_report.bench_times(tmp_path / "nothing")
+    with pytest.raises(ValueError):
+        cpu_report.bench_times(tmp_path)
+
+
+def test_configuration_without_benches(tmp_path):
+    (tmp_path / "report.json").write_text("{}")
+    assert cpu_report.bench_times(tmp_path) == {}
