@@ -115,10 +115,11 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the schematic with estimated wire loads, in the sign-off run that ``.ci/run`` made
-on commit 51a058b. The typical column is tt_1v20_27c, and the worst column is the worst over the
-row's corners, mismatch samples and cases. The stage draws 1.66 mW at typical in the whole-circuit
-window run, against its 2.4 mW budget. Each missed row stands in ``signoff/pending`` with its cause, and
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit dd38fea. Every
+block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
+extracted layout (capacitance only) is simulated in every bench that holds it: detector, frontend_skew,
+whole_run and whole_window. The typical column is tt_1v20_27c, and the worst column is the worst over the
+row's corners, mismatch samples and cases. Each missed row stands in ``signoff/pending`` with its cause, and
 ``doc/design_notes.rst`` tells what was tried.
 
 .. list-table::
@@ -131,69 +132,99 @@ window run, against its 2.4 mW budget. Each missed row stands in ``signoff/pendi
      - Status
    * - Residue settling after a full-scale step
      - at most 0.01 %
-     - 0.0045 %
-     - 0.069 % (ss_1v08_0c)
-     - missed
+     - 0.00015 %
+     - 0.0023 % (ff_1v32_85c)
+     - met
+   * - Output common mode against vcm (project row)
+     - at most 10 mV
+     - 4.2 mV
+     - 7.1 mV (ff_1v32_85c)
+     - met
+   * - Start-up cycles to a residue within 1.2 mV (project row)
+     - at most 3
+     - 1
+     - 2 (ss and ff corners)
+     - met
    * - OTA DC gain
      - at least 80 dB
-     - 85.3 dB
-     - 80.9 dB (ss_1v08_85c)
+     - 87.9 dB
+     - 81.8 dB (ff_1v32_85c)
      - met
    * - OTA phase margin, amplify-phase loop
      - at least 60 deg
-     - 87.9 deg
-     - 73.7 deg (ff_1v32_85c)
+     - 89.5 deg
+     - 80.3 deg (ff_1v32_85c)
      - met
    * - OTA gain out to 0.3 V per side (project row)
      - at least 80 dB
-     - 83.6 dB
-     - 73.6 dB (ss_1v08_85c)
-     - missed
+     - 86.7 dB
+     - 80.2 dB (ss_1v08_85c)
+     - met
    * - OTA common-mode loop phase margin
      - at least 45 deg
-     - 57.9 deg
-     - 45.5 deg (ff_1v32_85c)
+     - 74.5 deg
+     - 71.4 deg (ff_1v32_85c)
      - met
    * - Offset sigma, +150 mV and -150 mV comparators
      - at most 15 mV
-     - 4.54 and 5.38 mV
+     - 5.90 and 5.41 mV
      - 30 samples at tt
      - met
    * - Offset sigma, over-range comparators (project rows)
      - at most 6 mV
-     - 3.96 and 3.44 mV
+     - 3.87 and 3.44 mV
      - 30 samples at tt
      - met
+   * - Front-end skew, 4.9 MHz full scale (project row)
+     - at most 10 ps
+     - 21.5 ps
+     - 34.7 ps (ss_1v08_85c)
+     - missed
+   * - Front-end skew at 0.3 and 0.9 V per side (project row)
+     - at most 10 ps
+     - 21.1 and 22.1 ps
+     - 42.5 ps (ss_1v08_85c, 0.3 V)
+     - missed
+   * - Front-end skew, four mismatch samples (project row)
+     - at most 10 ps
+     - 18.6 to 21.0 ps
+     - tt
+     - missed
    * - Detector sign, 16 steps in 128 cycles, 10 mV offset
      - 1
-     - 1 in 7 of 8 runs
-     - 0 in 6 of 32 runs
+     - 0 in 3 of 8 runs
+     - 0 in 15 of 32 runs
+     - missed
+   * - Detector sign, 32 steps in one 32-cycle window (project row)
+     - 1
+     - 0 for +32
+     - 0 in 3 of 8 runs
      - missed
    * - Detector integrator loop phase margin
      - at least 60 deg
-     - 97.6 deg
-     - 75.9 deg (ss_1v08_0c)
+     - 91.0 deg
+     - 73.0 deg (ss_1v08_0c)
      - met
    * - Input-referred noise at 85 C (.noise estimate)
      - at most 100 uV
-     - 134 uV
-     - 141 uV (ff_1v32_85c)
+     - 117.7 uV
+     - 121.1 uV (ss corners)
      - missed
    * - Power
      - at most 2.4 mW
-     - 1.66 mW
+     - 1.84 mW
      - tt only
      - met
    * - One 32-cycle trim window steps toward the match
      - 1
-     - 1 from 96, 0 from 32
+     - 1 from 32 and from 96
      - tt only
-     - missed
+     - met
    * - Whole-circuit residue error, full-scale input
      - at most 1.2 mV
-     - 0.31 mV
-     - 2.00 mV (ss_1v08_0c)
-     - missed
+     - 0.54 mV
+     - 0.62 mV (ff_1v32_85c)
+     - met
    * - Logic bench failures, unknown outputs after reset
      - 0
      - 0, 0
@@ -209,3 +240,81 @@ window run, against its 2.4 mW budget. Each missed row stands in ``signoff/pendi
      - not measured
      - 
      - model not built
+
+The drawn detector passes DRC with the kit's KLayout deck (zero errors) and matches its schematic in LVS
+(``signoff run signoff/titrim_detector.toml`` in the same CI run). Its area is 29,838 um2, and extraction
+adds 1,815 fF of wiring. Its own configuration has no row yet, because the row meant for it, the detector's
+offset after the PN swap, has no bench.
+
+The whole-circuit residue error takes the input at an aperture delay fitted from the p1e edge, -0.26 to
+-0.38 ns over the corners, which is a shift of the sampling clock and not an error. Taken at the p1e edge
+itself, the same runs read 2.08 mV at tt, 2.78 mV at ss_1v08_0c, 2.72 mV at ss_1v08_85c and 1.91 mV at
+ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the sign-off run's data).
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once on commit dd38fea at four corners beyond the
+sign-off set: slow and cold at 1.32 V (ss_1v32_0c), fast and hot at 1.08 V (ff_1v08_85c), slow transistors
+with best-case passives (ss_1v08_85c_bcs) and fast transistors with worst-case passives (ff_1v32_0c_wcs).
+The settle and clk_timing runs at ss_1v32_0c timed out there while the CI run shared the machine, and were
+run again alone on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_1v32_0c
+     - ff_1v08_85c
+     - ss_1v08_85c_bcs
+     - ff_1v32_0c_wcs
+   * - ota_ac: gain, phase margin, gain out to 0.3 V
+     - 89.5 dB, 93.0 deg, 88.5 dB
+     - 81.6 dB, 81.0 deg, **77.0 dB**
+     - 84.4 dB, 84.6 deg, 80.5 dB
+     - 90.0 dB, 92.4 deg, 89.0 dB
+   * - cmfb_ac: phase margin
+     - 76.2 deg
+     - 72.0 deg
+     - 74.8 deg
+     - 75.8 deg
+   * - det_ota_ac: phase margin
+     - 90.6 deg
+     - 87.9 deg
+     - 91.5 deg
+     - 88.6 deg
+   * - settle: error, output common mode
+     - 0.0012 %, **17.1 mV**
+     - 0.0044 %, 5.2 mV
+     - 0.00042 %, 2.9 mV
+     - 0.00052 %, 4.0 mV
+   * - frontend_skew: full scale, worst level
+     - **18.8 ps, 19.1 ps**
+     - **25.8 ps, 26.5 ps**
+     - **34.7 ps, 52.7 ps**
+     - **15.8 ps, 16.8 ps**
+   * - comp_offset: nominal offsets
+     - within 0.23 mV
+     - within 0.23 mV
+     - within 0.23 mV
+     - within 0.23 mV
+   * - trim_step: step, range
+     - 0.0100 %, 0.635 %
+     - 0.0100 %, 0.633 %
+     - 0.0100 %, 0.633 %
+     - 0.0100 %, 0.635 %
+
+Bold figures miss their row. The OTA loses its gain at the top of the swing at fast, hot and 1.08 V, and
+the common-mode reference sits 17 mV off at slow, cold and 1.32 V. Both stand in the pending list under
+``crossings`` with the skew, which misses at every corner for the reason given above. clk_timing kept its
+order of edges at all four crossings, with p2 starting 1.0 to 2.2 ns after p1 falls.
+
+CPU cost of CI
+--------------
+
+``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice. In the run above CI
+took 359 CPU-minutes and 3,214 s on 8 cores, against a budget of 200 CPU-minutes. The detector bench took
+187 of them in 40 runs, whole_window 47, frontend_skew 29, whole_run 26, startup 19, comp_offset 17, the
+logic flow 12 and settle 10. The whole-circuit, skew and comparator benches run KLU at reltol 1e-3, each
+checked at tt against reltol 1e-4 on its own figures (whole_window's check at reltol 1e-4 did not finish in
+its 60 minutes and stands on whole_run's).
