@@ -168,7 +168,9 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
        with a ``scale`` parameter), every top plate is released to vcm by NMOS switches whose gates
        ``titrim_booster`` lifts to about vcm + vdd, and the OTA is off the summing nodes in p1.
      - The rows frontend_skew, frontend_skew_levels and frontend_skew_mismatch (bench frontend_skew), and
-       main_window. The near-Nyquist whole-circuit case is not built yet (pending ``nyquist_case``).
+       main_window. main_window is met. The skew rows are missed on the extracted detector (17 to 42 ps),
+       whose wiring the switch scaling does not yet include, and stand in ``signoff/pending``. The
+       near-Nyquist whole-circuit case is not built yet (pending ``nyquist_case``).
    * - 11
      - The MDAC's own tracking lag followed the input level
      - The transmission gates after the shared bootstrap gave 0.1 to 1.65 ns of lag at ss_1v08_0c.
@@ -239,11 +241,14 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - The detector row judged the bench, not the circuit
      - The residue is built inside the deck from the charge the detector's own capacitors hold after the
        release, with the detector's bootstrapped and release switches in the deck.
-     - detector_sign, and the skew rows of finding 10.
+     - detector_sign, missed in 15 of 32 runs by an offset after the PN swap (pending), and the skew rows
+       of finding 10.
    * - 21
      - CI cost more than a 2-core machine can run in time
      - The first CI took about 300 CPU-minutes.
      - CI would stop landing
-     - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches, each checked against its
-       figures at reltol 1e-4, and a lighter skew bench.
-     - ``.ci/run`` prints each bench's CPU time and the total.
+     - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches, checked against their
+       figures at reltol 1e-4, phase sources in place of the clock generator in the detector bench, and
+       fewer cycles in the skew bench.
+     - ``.ci/run`` prints each bench's CPU time and the total. The budget is still missed (359
+       CPU-minutes, pending ``ci_cpu``), most of it in the 40 detector runs on the extracted layout.
