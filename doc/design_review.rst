@@ -247,8 +247,9 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - CI cost more than a 2-core machine can run in time
      - The first CI took about 300 CPU-minutes.
      - CI would stop landing
-     - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches, checked against their
-       figures at reltol 1e-4, phase sources in place of the clock generator in the detector bench, and
-       fewer cycles in the skew bench.
+     - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches (whole_run, comp_offset and
+       frontend_skew checked against their figures at reltol 1e-4; whole_window's check did not finish),
+       phase sources in place of the clock generator in the detector bench, and fewer cycles in the skew
+       bench.
      - ``.ci/run`` prints each bench's CPU time and the total. The budget is still missed (359
        CPU-minutes, pending ``ci_cpu``), most of it in the 40 detector runs on the extracted layout.
