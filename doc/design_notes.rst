@@ -407,3 +407,15 @@ at 1.59 mA and 48 fF more on the summing nodes, and was not kept. The per-device
 the attempts: input pair 16%, NMOS cascodes 13%, loads 17%, fixed sources 15.5%, and the MDAC's z2 and f1
 switches 15.6%. Reaching 100 uV needs 2 to 2.4 times less amplify-phase noise power, which these steps did
 not approach within the power row.
+
+Detector sampled late once drawn
+--------------------------------
+
+With the extracted detector in every bench, frontend_skew read 17 to 35 ps at full scale and up to 42 ps at
+the levels (sign-off run of ``.ci/run`` on commit dd38fea), against 6 ps at tt and 0.2 ps at ss_1v08_0c on
+the schematic. The drawn detector adds 80 to 94 fF of wiring to each input plate and about 93 fF to each
+top plate, and the bootstrap scale of 0.66 had been centred on the schematic. A trial with the detector's
+bootstraps at scale 0.76 in the skew bench alone (``signoff sim`` on commit 1d55d8d) read 5.2 to 6.1 ps at tt
+in every case and 8.9 ps at full scale at ss_1v08_85c, but 20 and 27 ps there at 0.9 and 0.3 V per side. The
+scale is not changed yet: the level cases at the slow hot corner need the release switches centred on the
+layout too.
