@@ -6,7 +6,7 @@ Design
 
 titrim is the first stage of a 12-bit, 10 MS/s pipelined ADC. It is a 1.5-bit flip-around MDAC with gain 2,
 built with sg13_lv devices at 1.2 V on IHP SG13G2. Each side has two 1 pF cap_cmim capacitors, C1 and C2. In
-p1 both sample the input through a bootstrapped switch. In p2 one of them is placed across the OTA and the
+p1 both sample the input, each through its own bootstrapped switch. In p2 one of them is placed across the OTA and the
 other takes the DAC level D·Vref, where D comes from two comparators at ±150 mV. With C1/C2 = 1 + δ the
 residue is
 
@@ -20,8 +20,9 @@ The polarity detector samples the input, the residue and D·Vref on its own 300 
 ratio 2 : 1 : 1, so only Vres − 2·Vin + D·Vref reaches its integrator. The subtraction is only as good as the
 match between the instants at which the detector and C1 and C2 take the input, so the detector's input
 network is a scaled copy of the MDAC's. Each capacitor group (C1 and C2 on each side, and the detector's
-input pair on each side) has its own bootstrapped switch from the input pin, scaled to its capacitance
-(``titrim_bootstrap`` with ``scale`` 1 for C1 or C2 and 0.66 for the detector's 600 fF pair). Every top plate
+input pair on each side) has its own bootstrapped switch from the input pin (``titrim_bootstrap``, with
+``scale`` 1 for C1 or C2 and 0.66 for the detector's 600 fF pair). Scaled by capacitance alone the detector's
+would be 0.575, and 0.66 centred the skew of the schematic over the four corners. Every top plate
 is released to vcm by NMOS switches whose gates ``titrim_booster`` lifts to about vcm + vdd during p1, and
 the falling edge of that line (``rel``) ends the sample. The OTA is off the summing nodes in p1. It is reset
 by shorting its outputs and its first-stage outputs, so nothing but the release switches sets the sampling
