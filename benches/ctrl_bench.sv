@@ -1,6 +1,7 @@
 // Self-checking bench of titrim_ctrl against a cycle model of the trim loop.
-// The model keeps its own cycle count, window sums, accumulator and code from the bench's own stimulus,
-// and every cycle compares the code, the thermometer lines, win_start and the PN balance with the logic.
+// The model keeps its own cycle count, interval sums, accumulator and code from the bench's own stimulus,
+// and every cycle compares the code, the thermometer lines, win_start, the accumulator and the PN balance
+// with the logic.
 
 `timescale 1ns/1ps
 
@@ -42,23 +43,60 @@ module ctrl_bench;
     int  pending_count;
     int  pending_active;
     bit  pending_over;
+    bit  pending_window_end;
     int  pending_at;
     int  cycle_index;
     int  block_ones;
     int  window_length;
+    int  interval_length;
     int  threshold;
     int  decision_bias;
     int  idle_share;
-    bit  burst;
+    int  burst_permille;
+    bit  scheduled_bursts;
     bit  previous_det;
     int  previous_cycle;
+    int  intervals_seen;
+    int  intervals_left_out;
+    int  intervals_with_burst;
+    int  burst_start [3] = '{200, 1791, 3070};
 
+    // Thresholds and guard length as the logic holds them
     function automatic int threshold_of(input logic [1:0] select);
         case (select)
-            2'd0, 2'd1: return 1;
-            2'd2: return 2;
-            default: return 4;
+            2'd0: return dut.Threshold32;
+            2'd1: return dut.Threshold128;
+            2'd2: return dut.Threshold1024;
+            default: return dut.Threshold4096;
         endcase
+    endfunction
+
+    function automatic int length_of(input logic [1:0] select);
+        return 32 << (select == 2'd0 ? 0 : select == 2'd1 ? 2 : select == 2'd2 ? 5 : 7);
+    endfunction
+
+    function automatic int interval_of(input logic [1:0] select);
+        return length_of(select) < dut.GuardCycles ? length_of(select) : dut.GuardCycles;
+    endfunction
+
+    // Over-range bursts at fixed window positions
+    // The second burst starts on the last cycle of a guard interval and the third ends on the first
+    // cycle of one, so each leaves out two intervals.
+    localparam int BurstLength = 3;
+
+    function automatic bit in_burst(input int position);
+        foreach (burst_start[i])
+            if (position >= burst_start[i] && position < burst_start[i] + BurstLength) return 1;
+        return 0;
+    endfunction
+
+    function automatic bit holds_burst(input int position);
+        int interval;
+        interval = position / interval_length;
+        foreach (burst_start[i])
+            if (burst_start[i] / interval_length <= interval
+                && (burst_start[i] + BurstLength - 1) / interval_length >= interval) return 1;
+        return 0;
     endfunction
 
     task automatic fail(input string what);
@@ -72,6 +110,42 @@ module ctrl_bench;
             unknown_after_reset++;
             $display("unknown output %s at %0t", when, $time);
         end
+    endtask
+
+    // PN balance of the first window after reset
+    // Reset is pulsed while clk is high, so the cycle in which it ends is cycle 0 of the first window.
+    task automatic check_reset_balance(input logic [1:0] select);
+        int ones;
+        int window_ones;
+        int length;
+        int interval;
+        length = length_of(select);
+        interval = interval_of(select);
+        win_sel = select;
+        @(posedge clk);
+        #10 rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        ones = 0;
+        window_ones = 0;
+        for (int i = 0; i < length; i++) begin
+            @(negedge clk);
+            if (i == 0 && pn !== 1'b1) fail($sformatf("pn %b in cycle 0 after reset, win_sel %0d", pn, select));
+            if (i == 16 && pn !== 1'b0) fail($sformatf("pn %b in cycle 16 after reset, win_sel %0d", pn, select));
+            if (win_start !== (i % interval == 0))
+                fail($sformatf("win_start %b in cycle %0d after reset, win_sel %0d", win_start, i, select));
+            if (pn === 1'b1) begin
+                ones++;
+                window_ones++;
+            end
+            if (i % 32 == 31) begin
+                if (ones != 16)
+                    fail($sformatf("PN block at cycle %0d after reset with %0d ones, win_sel %0d", i - 31, ones,
+                                   select));
+                ones = 0;
+            end
+        end
+        if (window_ones != length / 2)
+            fail($sformatf("first window after reset with %0d ones of %0d, win_sel %0d", window_ones, length, select));
     endtask
 
     // One cycle of stimulus and checks, from the rising edge that starts it
@@ -92,14 +166,16 @@ module ctrl_bench;
             if (pending_at == cycle_index) begin
                 if (!cal_en) begin
                     model_acc = 0;
-                end else if (!pending_over && pending_active >= window_length / 4) begin
-                    model_acc += pending_count;
-                    if (model_acc >= threshold) begin
-                        if (model_code < 127) model_code++;
-                        model_acc = 0;
-                    end else if (model_acc <= -threshold) begin
-                        if (model_code > 0) model_code--;
-                        model_acc = 0;
+                end else begin
+                    if (!pending_over && pending_active >= interval_length / 4) model_acc += pending_count;
+                    if (pending_window_end) begin
+                        if (model_acc >= threshold) begin
+                            if (model_code < 127) model_code++;
+                            model_acc = 0;
+                        end else if (model_acc <= -threshold) begin
+                            if (model_code > 0) model_code--;
+                            model_acc = 0;
+                        end
                     end
                 end
             end else if (!cal_en) begin
@@ -114,7 +190,9 @@ module ctrl_bench;
                 fail($sformatf("therm[%0d] wrong for code %0d", i, model_code));
                 break;
             end
-        if (win_start !== (model_cycle == 0)) fail($sformatf("win_start %b in cycle %0d", win_start, model_cycle));
+        if (win_start !== (model_cycle % interval_length == 0))
+            fail($sformatf("win_start %b in cycle %0d", win_start, model_cycle));
+        if ($signed(dut.acc) != model_acc) fail($sformatf("accumulator %0d, model %0d", $signed(dut.acc), model_acc));
 
         // PN balance per aligned 32-cycle block
         if (model_cycle % 32 == 0) block_ones = 0;
@@ -126,8 +204,10 @@ module ctrl_bench;
 
         // this cycle's decision stimulus, held until the next falling edge
         roll = $urandom_range(99);
-        // a negative bias alternates the decisions, so each window counts exactly +1
-        if (decision_bias < 0) previous_det = (model_cycle % 2 == 0);
+        // A negative bias alternates the decisions, so each interval counts exactly +1. With scheduled
+        // bursts, an interval holding one counts 1 - N instead, which would turn the loop if it were used.
+        if (scheduled_bursts && holds_burst(model_cycle)) previous_det = 0;
+        else if (decision_bias < 0) previous_det = (model_cycle % 2 == 0);
         else previous_det = ($urandom_range(99) < decision_bias);
         if (roll < idle_share) begin
             want_hi = 0;
@@ -140,10 +220,11 @@ module ctrl_bench;
         @(negedge clk);
         d_hi = want_hi;
         d_lo = want_lo;
-        ovr = burst && ($urandom_range(9) == 0);
+        if (scheduled_bursts) ovr = in_burst(model_cycle);
+        else ovr = ($urandom_range(999) < burst_permille);
 
-        // window sums for the model
-        if (model_cycle == 0) begin
+        // interval sums for the model
+        if (model_cycle % interval_length == 0) begin
             model_count = 1;
             model_active = 0;
             model_over = 0;
@@ -151,11 +232,15 @@ module ctrl_bench;
         model_count += previous_det ? 1 : -1;
         model_active += (want_hi ^ want_lo);
         model_over |= ovr;
-        if (model_cycle == window_length - 1) begin
+        if (model_cycle % interval_length == interval_length - 1) begin
             pending_count = model_count;
             pending_active = model_active;
             pending_over = model_over;
+            pending_window_end = (model_cycle == window_length - 1);
             pending_at = cycle_index + 2;
+            intervals_seen++;
+            if (model_over) intervals_left_out++;
+            if (scheduled_bursts && holds_burst(model_cycle)) intervals_with_burst++;
         end
 
         previous_cycle = model_cycle;
@@ -163,22 +248,43 @@ module ctrl_bench;
     endtask
 
     task automatic run_windows(input logic [1:0] select, input int windows, input int bias, input int idle,
-                               input bit over_burst);
+                               input int over_permille);
         decision_bias = bias;
         idle_share = idle;
-        burst = over_burst;
+        burst_permille = over_permille;
         repeat (windows * window_length) run_cycle();
     endtask
 
     task automatic load(input logic [1:0] select, input int code);
         @(negedge clk);
         win_sel = select;
-        window_length = 32 << (select == 2'd0 ? 0 : select == 2'd1 ? 2 : select == 2'd2 ? 5 : 7);
+        window_length = length_of(select);
+        interval_length = interval_of(select);
         threshold = threshold_of(select);
         load_en = 1'b1;
         load_code = code[6:0];
         run_cycle();
         load_en = 1'b0;
+    endtask
+
+    // Over-range bursts of a few cycles in every window
+    // Only the intervals that hold a burst may be left out, and the other intervals must still step the
+    // code up, by one step in each window when the window's used count reaches the threshold.
+    task automatic run_overrange_case(input int windows);
+        int code_before;
+        code_before = trim_code;
+        intervals_seen = 0;
+        intervals_left_out = 0;
+        intervals_with_burst = 0;
+        scheduled_bursts = 1;
+        run_windows(2'd3, windows, -1, 10, 0);
+        scheduled_bursts = 0;
+        $display("over-range case: %0d of %0d intervals left out, %0d held bursts, code %0d to %0d",
+                 intervals_left_out, intervals_seen, intervals_with_burst, code_before, trim_code);
+        if (intervals_left_out != intervals_with_burst)
+            fail($sformatf("%0d intervals left out for %0d holding bursts", intervals_left_out,
+                           intervals_with_burst));
+        if (trim_code <= code_before) fail($sformatf("over-range case: code %0d did not step up", trim_code));
     endtask
 
     // PN period over the longest window
@@ -218,11 +324,15 @@ module ctrl_bench;
         end
         if (trim_code !== 7'd64) fail($sformatf("reset code %0d, expected 64", trim_code));
 
+        // first window after reset at every window length
+        for (int select = 0; select < 4; select++) check_reset_balance(select[1:0]);
+
         // model starts from a load, which also restarts the window
         cycle_index = 0;
         previous_cycle = -1;
         pending_at = -1;
         model_acc = 0;
+        scheduled_bursts = 0;
         cal_en = 1'b1;
 
         // 32-cycle windows: steady decisions both ways, idle and over-range windows, freeze
@@ -230,7 +340,7 @@ module ctrl_bench;
         run_windows(2'd0, 6, 90, 10, 0);
         run_windows(2'd0, 6, 10, 10, 0);
         run_windows(2'd0, 4, 90, 85, 0);
-        run_windows(2'd0, 4, 90, 10, 1);
+        run_windows(2'd0, 4, 90, 10, 100);
         cal_en = 1'b0;
         run_windows(2'd0, 3, 90, 10, 0);
         cal_en = 1'b1;
@@ -257,6 +367,18 @@ module ctrl_bench;
         run_windows(2'd3, 3, 50, 10, 0);
         run_windows(2'd3, 2, 55, 10, 0);
         run_windows(2'd3, 6, -1, 10, 0);
+
+        // Few intervals pass the activity guard, so the accumulator carries over between windows
+        load(2'd2, 64);
+        run_windows(2'd2, 4, -1, 76, 0);
+        load(2'd3, 64);
+        run_windows(2'd3, 4, -1, 80, 0);
+
+        // over-range cycles now and then, and bursts at fixed positions
+        load(2'd2, 64);
+        run_windows(2'd2, 4, 60, 10, 2);
+        load(2'd3, 64);
+        run_overrange_case(4);
 
         // PN period with the longest window
         check_period();
