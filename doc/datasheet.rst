@@ -28,14 +28,19 @@ the falling edge of that line (``rel``) ends the sample. The OTA is off the summ
 by shorting its outputs and its first-stage outputs, so nothing but the release switches sets the sampling
 instant. The detector swaps the charge by PN at both ends of its integrating capacitors, which turns the
 ratio error into a DC and chops the amplifier, its switches and the feedback charge. The integrator is reset
-at the start of each window and the first feedback is forced positive, so the sign of the window's input
-sum is the majority of its N + 1 decisions.
+at the start of each guard interval (``win_start``) and the first feedback is forced positive, so the sign of
+the interval's input sum is the majority of its N + 1 decisions.
 
-The logic (``titrim_ctrl``) counts those decisions. It accumulates the signed count over windows and moves
-the 7-bit thermometer trim code by one step when the sum reaches 1, 1, 2 or 4 for windows of 32, 128, 1024 or
-4096 cycles. A window is skipped when fewer than a quarter of its cycles had D ≠ 0 or when any cycle was
-beyond full scale. Each code steers one unit of a bridge-coupled array of 127 cap_cmim units per side between
-C1 and C2, about 50 aF of effective capacitance, a ratio step of 0.01%.
+The logic (``titrim_ctrl``) counts those decisions. Windows of 32 and 128 cycles are one guard interval each,
+and windows of 1024 and 4096 cycles are cut into intervals of 128 cycles. The signed count of each interval
+is added to an accumulator that carries over from window to window. At the end of each window the 7-bit
+thermometer trim code moves one step, and the accumulator is cleared, when the sum has reached 1, 1, 2 or 4
+for windows of 32, 128, 1024 or 4096 cycles. The code therefore moves at most one step per window. An
+interval is left out when fewer than a quarter of its cycles had D ≠ 0 or when any of its cycles was beyond
+full scale, so a short overload leaves out only the 128 cycles around it and the trim goes on. PN is
+balanced over every 32-cycle block from an interval start, the first block after reset included. Each code
+steers one unit of a bridge-coupled array of 127 cap_cmim units per side between C1 and C2, about 50 aF of
+effective capacitance, a ratio step of 0.01%.
 
 Ports
 -----

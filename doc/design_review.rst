@@ -214,16 +214,18 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - Not built yet (pending ``model``).
    * - 17
      - The first PN block after reset is not balanced
-     - pn and half[0] both reset to 1, so the first block holds 17 ones.
+     - pn resets to 1 and half[0] to 0, so cycles 0 and 16 both send a 1 and the first block holds 17 ones.
      - A product mode fails after reset
-     - Reset values that balance the first block.
-     - Not built yet (pending ``reset_balance``).
+     - half[0] resets to 1, so cycle 16 sends a 0.
+     - ctrl_bench checks every 32-cycle block of the first window after reset at each win_sel.
    * - 18
      - One over-range cycle skips a 4096-cycle window
      - Overload bursts every few thousand cycles skip almost every window.
      - Trim stalls under echo overloads
-     - A guard finer than the window.
-     - Not built yet (pending ``overrange_guard`` and ``overrange_case``).
+     - Over-range and activity are judged per 128-cycle guard interval, and the code still moves at
+       most one step per window.
+     - ctrl_bench's over-range case, with bursts of 3 cycles in every 4096-cycle window. The whole-circuit
+       case and the bursts of model_trim are not built yet (pending ``overrange_case`` and ``model``).
    * - 19
      - Measurements that pass when they cannot measure
      - settle compared each residue only with its own later value, and ota_ac started its lowest gain at
