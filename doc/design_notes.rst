@@ -283,13 +283,13 @@ there, so the bench follows the 4096-cycle threshold when the model's study chan
 
 Besides its random cases, ctrl_bench runs fixed bursts of 3 over-range cycles in every 4096-cycle window.
 One starts on the last cycle of an interval and one ends on the first cycle of the next, and the intervals
-that hold a burst carry a strongly negative count, so the code turns down if any of them is used and stops
-if clean intervals are dropped. The bench also compares the accumulator with its model every cycle. We
-checked it in Icarus (seed 7) against changed copies of the RTL: the over-range flag cleared only at the
-window start, the last or the first cycle of an interval missing from the flag, ``win_start`` only at the
-window start, the count restarted only at the window start and ``half[0]`` reset to 0. Each gave failures.
-Raising the 1024 or 4096-cycle threshold gave none, as it should. The first of these changes is kept as
-the planted logic fault.
+that hold a burst carry a strongly negative count, so the code turns down if any of them is used and steps
+less often if clean intervals are dropped. The bench also compares the accumulator with its model every
+cycle. We checked it in Icarus (seed 7) against changed copies of the RTL: the over-range flag cleared only
+at the window start, the last or the first cycle of an interval missing from the flag, ``win_start`` only
+at the window start, the count restarted only at the window start and ``half[0]`` reset to 0. Each gave
+failures. Raising the 1024 or 4096-cycle threshold gave none, as it should. The first of these changes is
+kept as the planted logic fault.
 
 Sub-ADC bench faults
 --------------------
