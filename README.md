@@ -65,7 +65,8 @@ layout, and runs `signoff run signoff/titrim.toml`, the sign-off of every row. T
 own tests of its measurement scripts. `.ci/run` does both, runs `signoff run` on every configuration in
 `signoff/` (the stage, and the drawn detector on its own), prints `signoff/pending`, and prints the CPU time
 of every bench and of the whole run. `make crossings` runs each block's shortest bench at the crossings of
-the specification's ranges, outside CI.
+the specification's ranges, outside CI. The logic's flow (`ctrl_flow`) takes every core unless
+`CTRL_FLOW_CORES` gives fewer, for a machine that others share.
 
 ## Tools
 
