@@ -129,6 +129,7 @@ module ctrl_bench;
         window_ones = 0;
         for (int i = 0; i < length; i++) begin
             @(negedge clk);
+            if (i < 3) check_known($sformatf("after reset, win_sel %0d", select));
             if (i == 0 && pn !== 1'b1) fail($sformatf("pn %b in cycle 0 after reset, win_sel %0d", pn, select));
             if (i == 16 && pn !== 1'b0) fail($sformatf("pn %b in cycle 16 after reset, win_sel %0d", pn, select));
             if (win_start !== (i % interval == 0))
