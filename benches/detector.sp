@@ -130,7 +130,9 @@ vsteps steps_level 0 {ratio_steps}
 vwindow window_level 0 {window}
 
 .csparam supply_level={vdd}
-.option klu reltol=1e-3
+* trtol 20 kept every count and moved the integrator by at most 1.54 mV of its 154 mV at tt, with 21 to 25%
+* less CPU than 7 (128-cycle windows at tt, ss_1v08_0c and ss_1v08_85c)
+.option klu reltol=1e-3 trtol=20
 .save v(det_bit) v(dlat) v(wrst) v(xdet.y1) v(xdet.y2) v(steps_level) v(window_level) i(vsup)
 * steps of up to 5 ns between the edges
 .tran 1n {(window + 5)*100n} 0 5n

@@ -95,6 +95,10 @@ cwsn vsn 0 50f
 cnextp voutp 0 0.5p
 cnextn voutn 0 0.5p
 
+* KLU at reltol 1e-3 took 69 s at tt against 162 s with the default solver at reltol 1e-4, and moved the
+* residue error of each cycle by at most 0.02 mV
+.options klu reltol=1e-3
+
 .control
 set num_threads=1
 save v(vip_src) v(vim_src) v(p1e) v(p2) v(voutp) v(voutn) v(d_hi) v(d_lo) v(ref_p) v(ref_n) v(supply)
