@@ -7,7 +7,7 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl test bench signoff crossings layout layout-plot clean
+.PHONY: all setup rtl test bench signoff crossings cases layout layout-plot clean
 
 all: rtl layout
 
@@ -48,6 +48,18 @@ build/crossings/%.txt:
 	    signoff sim crossings/titrim_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 \
 	        || echo "$* at $$corner: the run failed" >> $@; \
 	done
+
+# Two whole-circuit trim windows at typical, outside CI, since each is a 40-cycle run of the whole stage:
+# a full-scale sine near Nyquist and an input beyond full scale. Their lines are recorded in the datasheet.
+CASES := nyquist_case overrange_case
+
+cases: all $(foreach case,$(CASES),build/cases/$(case).txt)
+	cat $(foreach case,$(CASES),build/cases/$(case).txt)
+
+build/cases/%.txt:
+	mkdir -p $(dir $@)
+	rm -f $@
+	signoff sim cases/titrim_cases.toml $* --corner tt_1v20_27c > $@ 2>&1 || echo "$*: the run failed" >> $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3

@@ -11,8 +11,10 @@ import wrdata
 COLUMNS = tuple(f"code{bit}" for bit in range(window_step.CODE_BITS)) + (
     "start_code", "vdd", "ovr", "det_bit", "win_start", "integrator")
 CYCLE = 100e-9
-# Read the integrator at the end of p1, where it holds the last p2's sum and any window reset is done
-INTEGRATOR_AT = 49e-9
+# Read the integrator at the end of the window's first p1, once reset, and then at the end of each p2, before
+# the next window's reset in the p1 that follows
+RESET_AT = 49e-9
+INTEGRATOR_AT = 99e-9
 # Read the latched decisions and sub-ADC flags in p2, well after they have resolved
 FLAG_AT = 75e-9
 
@@ -37,7 +39,8 @@ def detector_inputs(data, window_start, cycles):
     and otherwise the decision latched at the start of cycle k. While every |u_k| is well under b, the mean
     of -fb_k times the move is b, and u_k follows from each move.
     """
-    held = np.interp(cycle_times(window_start, cycles + 1, INTEGRATOR_AT), data["time"], data["integrator"])
+    times = np.concatenate(([window_start + RESET_AT], cycle_times(window_start, cycles, INTEGRATOR_AT)))
+    held = np.interp(times, data["time"], data["integrator"])
     move = np.diff(held)
     feedback = np.where(level_high(data, "det_bit", cycle_times(window_start, cycles, FLAG_AT)), 1.0, -1.0)
     feedback[0] = 1.0

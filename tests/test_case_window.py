@@ -30,6 +30,8 @@ def synthetic(inputs, step, flagged=(), loaded=32, final=33, sign=1.0):
         decision[(time >= begin + 100e-9) & (time < begin + 200e-9)] = VDD * (feedback > 0)
         if k in flagged:
             ovr[(time >= begin + 50e-9) & (time < begin + 100e-9)] = VDD
+    # next window's reset in the p1 after the last p2
+    integrator[time >= START + len(inputs) * case_window.CYCLE + 20e-9] = 0.0
     code = np.where(time < 3.8e-6, loaded, final)
     data = {"time": time, "start_code": np.full_like(time, 32.0), "vdd": np.full_like(time, VDD),
             "ovr": ovr, "det_bit": decision, "win_start": np.zeros_like(time), "integrator": integrator}
