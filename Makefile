@@ -7,9 +7,9 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl test bench signoff crossings cases layout layout-plot clean
+.PHONY: all setup rtl generated regenerate test bench signoff crossings cases layout layout-plot clean
 
-all: rtl layout
+all: rtl layout generated
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,6 +19,19 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) benches/titrim_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/titrim_ctrl_cosim.sv $(RTL)
+
+# The trim array and its step bench repeat one unit 127 times, so a script writes them. CI rebuilds them into
+# build/generated and the sign-off's rebuilt check compares the copies; make regenerate renews the committed ones.
+GENERATED := build/generated/titrim_trim.spice build/generated/trim_step.sp
+
+generated: $(GENERATED)
+
+$(GENERATED) &: cells/generate_trim.py
+	mkdir -p build/generated
+	$(PYTHON) cells/generate_trim.py build/generated/titrim_trim.spice build/generated/trim_step.sp
+
+regenerate:
+	$(PYTHON) cells/generate_trim.py cells/titrim_trim.spice benches/trim_step.sp
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-* Trim array step and range from the effective capacitance of a and b to x
+* Trim array step and range from the effective capacitance of a and b to x, written by cells/generate_trim.py
 .param code=0
 .param bias=0.6
 
