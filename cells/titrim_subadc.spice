@@ -41,21 +41,15 @@ xhcin hbn hgn cap_cmim w=8.299u l=8.299u
 xhcrp hgp refp cap_cmim w=2.9u l=2.9u
 xhcrn hgn refn cap_cmim w=2.9u l=2.9u
 * input switches, sized for a 0.5 ns track time constant
-xhsip hbp p1e vinp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xhsipp hbp p1e_n vinp vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xhsin hbn p1e vinn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xhsinp hbn p1e_n vinn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhsip hbp vinp p1e p1e_n vdd vss titrim_tgate w=0.5u
+xhsin hbn vinn p1e p1e_n vdd vss titrim_tgate w=0.5u
 * bottom reset to vcm
 * Both halves pass vcm only weakly at 1.08 V, so they are sized to erase the last sample within the reset.
-xhsbp hbp resetbot vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xhsbpp hbp resetbotn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xhsbn hbn resetbot vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xhsbnp hbn resetbotn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xhsbp hbp vcm resetbot resetbotn vdd vss titrim_tgate w=1u
+xhsbn hbn vcm resetbot resetbotn vdd vss titrim_tgate w=1u
 * gate reset to vcm, sized like the bottom reset; its charge injection is common mode
-xhstp hgp resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xhstpp hgp resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xhstn hgn resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xhstnp hgn resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xhstp hgp vcm resettop resetn vdd vss titrim_tgate w=1u
+xhstn hgn vcm resettop resetn vdd vss titrim_tgate w=1u
 * preamplifier, gain near 8
 * The gates stay static through the decision, so the latch kickback cannot reach the sampled charge.
 * 4.8 um2 keeps the pair near 2.5 mV sigma, and W/L near 13 keeps it close to weak inversion for gain
@@ -72,18 +66,12 @@ xlcip lbp lgp cap_cmim w=8.299u l=8.299u
 xlcin lbn lgn cap_cmim w=8.299u l=8.299u
 xlcrp lgp refp cap_cmim w=2.9u l=2.9u
 xlcrn lgn refn cap_cmim w=2.9u l=2.9u
-xlsip lbp p1e vinn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlsipp lbp p1e_n vinn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlsin lbn p1e vinp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlsinp lbn p1e_n vinp vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlsbp lbp resetbot vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlsbpp lbp resetbotn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlsbn lbn resetbot vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlsbnp lbn resetbotn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlstp lgp resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlstpp lgp resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlstn lgn resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlstnp lgn resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlsip lbp vinn p1e p1e_n vdd vss titrim_tgate w=0.5u
+xlsin lbn vinp p1e p1e_n vdd vss titrim_tgate w=0.5u
+xlsbp lbp vcm resetbot resetbotn vdd vss titrim_tgate w=1u
+xlsbn lbn vcm resetbot resetbotn vdd vss titrim_tgate w=1u
+xlstp lgp vcm resettop resetn vdd vss titrim_tgate w=1u
+xlstn lgn vcm resettop resetn vdd vss titrim_tgate w=1u
 * preamplifier, gain near 8
 * The gates stay static through the decision, so the latch kickback cannot reach the sampled charge.
 * 4.8 um2 keeps the pair near 2.5 mV sigma, and W/L near 13 keeps it close to weak inversion for gain
@@ -101,17 +89,13 @@ xocip obp ogp cap_cmim w=10.275u l=10.275u
 xocin obn ogn cap_cmim w=10.275u l=10.275u
 xocrp ogp refp cap_cmim w=1.14u l=1.811u
 xocrn ogn refn cap_cmim w=1.14u l=1.811u
-xosip obp p1e vinp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xosipp obp p1e_n vinp vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xosin obn p1e vinn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xosinp obn p1e_n vinn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xosip obp vinp p1e p1e_n vdd vss titrim_tgate w=0.5u
+xosin obn vinn p1e p1e_n vdd vss titrim_tgate w=0.5u
 * vrefp passes through a PMOS and vrefn through an NMOS alone
 xosbp obp resetbotn vrefp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xosbn obn resetbot vrefn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xostp ogp resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xostpp ogp resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xostn ogn resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xostnp ogn resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xostp ogp vcm resettop resetn vdd vss titrim_tgate w=1u
+xostn ogn vcm resettop resetn vdd vss titrim_tgate w=1u
 * preamplifier, gain near 8
 * The gates stay static through the decision, so the latch kickback cannot reach the sampled charge.
 * 4.8 um2 keeps the pair near 2.5 mV sigma, and W/L near 13 keeps it close to weak inversion for gain
@@ -127,16 +111,12 @@ xqcip qbp qgp cap_cmim w=10.275u l=10.275u
 xqcin qbn qgn cap_cmim w=10.275u l=10.275u
 xqcrp qgp refp cap_cmim w=1.14u l=1.811u
 xqcrn qgn refn cap_cmim w=1.14u l=1.811u
-xqsip qbp p1e vinn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xqsipp qbp p1e_n vinn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqsin qbn p1e vinp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xqsinp qbn p1e_n vinp vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xqsip qbp vinn p1e p1e_n vdd vss titrim_tgate w=0.5u
+xqsin qbn vinp p1e p1e_n vdd vss titrim_tgate w=0.5u
 xqsbp qbp resetbotn vrefp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xqsbn qbn resetbot vrefn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xqstp qgp resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqstpp qgp resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xqstn qgn resettop vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqstnp qgn resetn vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xqstp qgp vcm resettop resetn vdd vss titrim_tgate w=1u
+xqstn qgn vcm resettop resetn vdd vss titrim_tgate w=1u
 * preamplifier, gain near 8
 * The gates stay static through the decision, so the latch kickback cannot reach the sampled charge.
 * 4.8 um2 keeps the pair near 2.5 mV sigma, and W/L near 13 keeps it close to weak inversion for gain
