@@ -315,6 +315,40 @@ the common-mode reference sits 17 mV off at slow, cold and 1.32 V. Both stand in
 ``crossings`` with the skew, which misses at every corner for the reason given above. clk_timing kept its
 order of edges at all four crossings, with p2 starting 1.0 to 2.2 ns after p1 falls.
 
+Whole-circuit cases
+-------------------
+
+Two more 32-cycle trim windows of the whole circuit run outside CI, each from trim code 32, because each is a
+40-cycle run of the whole stage. ``make cases`` runs both at tt_1v20_27c on the schematic with the extracted
+detector (``cases/titrim_cases.toml``), and ``benches/case_window.py`` reads them. The figures below come
+from that run on commit 84aba2a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Input
+     - Code
+     - Over-range cycles
+     - Detector input per cycle
+   * - Near Nyquist
+     - 4.902 MHz full-scale sine
+     - 32 to 33, one step toward the match
+     - 0
+     - at most 7.5 mV against a 42.8 mV feedback step (0.18 of it)
+   * - Over range
+     - 1.07 MHz sine, 0.68 V peak differential
+     - 32 held
+     - 10 of 32
+     - not read
+
+Near Nyquist the input moves fastest at the sampling instant, so any skew between the detector and C1 and
+C2 shows up there first. The detector's per-cycle input stays well below its feedback step, so the count
+of its decisions is still the sign of the window's sum. We read each cycle's input from the integrator's
+move over that cycle plus the feedback it took, with the step taken as the mean move against the
+feedback. Beyond full scale the over-range comparators flag 10 cycles of the window, and the window leaves
+the code alone as the logic intends.
+
 CPU cost of CI
 --------------
 
