@@ -7,7 +7,7 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl generated regenerate test bench signoff crossings cases layout layout-plot clean
+.PHONY: all setup rtl generated regenerate plots test bench signoff crossings cases layout layout-plot clean
 
 all: rtl layout generated
 
@@ -73,6 +73,18 @@ build/cases/%.txt:
 	mkdir -p $(dir $@)
 	rm -f $@
 	signoff sim cases/titrim_cases.toml $* --corner tt_1v20_27c > $@ 2>&1 || echo "$*: the run failed" >> $@
+
+# The datasheet's curves, from the run folders that signoff run signoff/titrim.toml leaves in build/signoff/titrim
+RUNS ?= build/signoff/titrim/spec
+
+plots:
+	$(PYTHON) doc/plots/plot_ota_loop.py $(RUNS)/ota_ac/tt_1v20_27c doc/plots/ota_loop_tt.png \
+		"ota_ac, tt_1v20_27c, schematic: amplify-phase loop gain"
+	$(PYTHON) doc/plots/plot_settle.py $(RUNS)/settle/tt_1v20_27c doc/plots/settle_tt.png \
+		"settle, tt_1v20_27c, schematic: residue error over each amplify phase"
+	$(PYTHON) doc/plots/plot_whole_run.py $(RUNS)/whole_run/tt_1v20_27c/whole_run.txt doc/plots/whole_run_tt.png \
+		"whole_run, tt_1v20_27c, schematic with the extracted detector"
+	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/titrim_detector.gds doc/plots/titrim_detector_layout.png
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
