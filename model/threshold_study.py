@@ -1,0 +1,46 @@
+"""Worst residual of the trim against the step threshold of 4096-cycle windows, from a corner's block figures."""
+
+import argparse
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import model_trim  # noqa: E402
+import titrim_model as model  # noqa: E402
+
+
+def study(stage, logic, thresholds, seeds):
+    rows = []
+    for threshold in thresholds:
+        worst, median, reached, _ = model_trim.trim_residual(stage, logic, threshold, seeds)
+        rows.append((threshold, 100 * worst, 100 * median, reached))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figures", help="stage_figures.json that model_trim left in its run folder")
+    parser.add_argument("--rtl", default=model_trim.RTL)
+    parser.add_argument("--thresholds", default="4,8,16,32")
+    parser.add_argument("--seeds", type=int, default=16)
+    parser.add_argument("--offset-after-uv", type=float,
+                        help="replaces the figure's detector offset after the PN swap, in uV per cycle")
+    args = parser.parse_args(argv)
+    with open(args.figures) as handle:
+        values = json.load(handle)
+    if args.offset_after_uv is not None:
+        values["offset_after"] = 1e-6 * args.offset_after_uv
+    stage = model.Stage(**values)
+    logic = model.read_logic(args.rtl)
+    thresholds = [int(value) for value in args.thresholds.split(",")]
+    print(f"offset after the swap {1e6 * stage.offset_after:.3g} uV, skew {1e12 * stage.skew:.3g} ps, "
+          f"{args.seeds} seeds, both starts")
+    print("| Threshold | Worst residual (%) | Median residual (%) | Conversions to 0.02% |")
+    print("|---|---|---|---|")
+    for threshold, worst, median, reached in study(stage, logic, thresholds, tuple(range(1, args.seeds + 1))):
+        print(f"| {threshold} | {worst:.4f} | {median:.4f} | {reached if reached is not None else 'not reached'} |")
+
+
+if __name__ == "__main__":
+    main()
