@@ -238,6 +238,11 @@ def trim_residual(stage, logic, threshold=None, seeds=SEEDS, conversions=CONVERS
     return worst, median, model.conversions_to(run, TARGET), run
 
 
+def conversions_or_length(reached, run):
+    """Conversions to the target, or the run's whole length when a case never reached it."""
+    return int(run.window_ends()[-1]) if reached is None else reached
+
+
 def special_cases(stage, logic):
     """Pulsed input, over-range bursts, slow drift and an idle input, four seeds each."""
     seeds = SEEDS[:4]
@@ -257,8 +262,7 @@ def special_cases(stage, logic):
     signal = model.Bursts(sine, 0.8, 4, 3000)
     run = model.simulate(stage, logic, signal, starts, case_seeds, CONVERSIONS)
     figures["overrange_residual_pct"] = 100 * model.worst_after(run, SETTLED)[0]
-    reached = model.conversions_to(run, TARGET)
-    figures["overrange_conversions_to_target"] = -1 if reached is None else reached
+    figures["overrange_conversions_to_target"] = conversions_or_length(model.conversions_to(run, TARGET), run)
 
     # slow drift after convergence: 0.05% per 400,000 conversions
     def drift(cycles):
@@ -275,9 +279,9 @@ def special_cases(stage, logic):
 
 def report(stage, logic):
     """Figures of the trim at one corner, in print order."""
-    worst, median, reached, _ = trim_residual(stage, logic)
+    worst, median, reached, run = trim_residual(stage, logic)
     figures = {"residual_pct": 100 * worst, "residual_median_pct": 100 * median,
-               "conversions_to_target": -1 if reached is None else reached}
+               "conversions_to_target": conversions_or_length(reached, run)}
     figures.update(special_cases(stage, logic))
     return figures
 
