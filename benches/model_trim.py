@@ -14,6 +14,7 @@ import spice_run  # noqa: E402
 import titrim_model as model  # noqa: E402
 
 DETECTOR_OFFSET_DECK = "benches/detector_offset.sp"
+DETECTOR_OFFSET_SCRIPT = "benches/detector_offset.py"
 RTL = "rtl/titrim_ctrl.sv"
 START = 0.005
 TARGET = 2e-4
@@ -143,9 +144,10 @@ def measured_capacitors(geometry, folder, header):
 # Block runs
 
 def require_detector_offset(root):
-    if not os.path.isfile(os.path.join(root, DETECTOR_OFFSET_DECK)):
-        raise FileNotFoundError(f"{DETECTOR_OFFSET_DECK} is missing: the detector's offset after the PN swap "
-                                "cannot be measured, and the model does not run without it")
+    for path in (DETECTOR_OFFSET_DECK, DETECTOR_OFFSET_SCRIPT):
+        if not os.path.isfile(os.path.join(root, path)):
+            raise FileNotFoundError(f"{path} is missing: the detector's offset after the PN swap cannot be "
+                                    "measured, and the model does not run without it")
 
 
 def block_deck(root, name, header, netlist, folder):
@@ -159,9 +161,10 @@ def detector_runs(root, header, netlist, folder, geometry):
     loop = spice_run.run(block_deck(root, "det_ota_ac", header, netlist, folder), folder, "block_det_ota_ac",
                          ["loop_dc_db"])
     values["detector_loop_gain"] = 10 ** (loop["loop_dc_db"] / 20)
-    offset = spice_run.run(block_deck(root, "detector_offset", header, netlist, folder), folder,
-                           "block_detector_offset", ["offset_uv"])
-    values["offset_after"] = 1e-6 * offset["offset_uv"]
+    spice_run.run(block_deck(root, "detector_offset", header, netlist, folder), folder, "block_detector_offset", [])
+    # the model needs the offset's sign, which offset_uv, the row's figure, leaves out
+    offset = spice_run.post(DETECTOR_OFFSET_SCRIPT, folder, root, "block_detector_offset_post", ["offset_signed_uv"])
+    values["offset_after"] = 1e-6 * offset["offset_signed_uv"]
     return values
 
 

@@ -125,3 +125,19 @@ def read_figures(text):
 
 def run(deck, folder, name, required):
     return finish(start(deck, folder, name), required)
+
+
+def post(script, folder, root, name, required):
+    """Run a bench's measurement script on a finished run in folder, as the sign-off would, and read its figures."""
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    result = subprocess.run(["python3", script], cwd=root, env=environment, capture_output=True, text=True)
+    path = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: {script} exited with {result.returncode}, see {path}")
+    figures = read_figures(result.stdout)
+    missing = [figure for figure in required if figure not in figures]
+    if missing:
+        raise RuntimeError(f"{name}: no {', '.join(missing)} in {path}")
+    return figures
