@@ -162,3 +162,25 @@ def test_garbled_figures_fail(tmp_path):
     with pytest.raises(TypeError):
         model_trim.main(["--figures", str(tmp_path / "figures.json"), "--rtl",
                          str(CASES / "titrim_ctrl_thresholds.sv")])
+
+
+def test_measurement_script_figures(tmp_path):
+    script = tmp_path / "measure.py"
+    script.write_text("import os\nprint('offset_signed_uv = -3.5')\nprint('folder', os.environ['SIGNOFF_DIR'])\n")
+    figures = spice_run.post(str(script), str(tmp_path), str(tmp_path), "measure", ["offset_signed_uv"])
+    assert figures["offset_signed_uv"] == pytest.approx(-3.5)
+    assert str(tmp_path) in (tmp_path / "measure.log").read_text()
+
+
+def test_measurement_script_without_its_figure_fails(tmp_path):
+    script = tmp_path / "measure.py"
+    script.write_text("print('offset_uv = 3.5')\n")
+    with pytest.raises(RuntimeError, match="offset_signed_uv"):
+        spice_run.post(str(script), str(tmp_path), str(tmp_path), "measure", ["offset_signed_uv"])
+
+
+def test_failing_measurement_script_fails(tmp_path):
+    script = tmp_path / "measure.py"
+    script.write_text("raise SystemExit(2)\n")
+    with pytest.raises(RuntimeError, match="exited with 2"):
+        spice_run.post(str(script), str(tmp_path), str(tmp_path), "measure", [])
