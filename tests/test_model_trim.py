@@ -184,3 +184,19 @@ def test_failing_measurement_script_fails(tmp_path):
     script.write_text("raise SystemExit(2)\n")
     with pytest.raises(RuntimeError, match="exited with 2"):
         spice_run.post(str(script), str(tmp_path), str(tmp_path), "measure", [])
+
+
+def test_ngspice_run_and_its_figures(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet out = v(b)\n"
+                    'echo "out_v = $&out"\n.endc\n.end\n')
+    assert spice_run.run(str(deck), str(tmp_path), "divider", ["out_v"])["out_v"] == pytest.approx(0.75)
+    with pytest.raises(RuntimeError, match="gain_db"):
+        spice_run.run(str(deck), str(tmp_path), "divider", ["gain_db"])
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nv1 a 0 1\nx1 a 0 missing_cell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        spice_run.run(str(deck), str(tmp_path), "broken", [])
