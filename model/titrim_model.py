@@ -64,6 +64,11 @@ class Stage:
         return self.detector_unit / self.detector_integrating / (1.0 + 1.0 / self.detector_loop_gain)
 
     @property
+    def integrator_leak(self):
+        """Share of the integrator's state lost in each cycle through its amplifier's finite loop gain."""
+        return 1.0 / (1.0 + self.detector_loop_gain)
+
+    @property
     def stage_noise(self):
         """kT/C of the stage's own sample, differential, at the input."""
         return np.sqrt(2.0 * BOLTZMANN * self.temperature / (self.c1 + self.c2 + self.summing_parasitic))
@@ -213,13 +218,15 @@ def detector_input(stage, vin_detector, vres, d, pn, mismatch=None, noise=0.0):
 def integrate(stage, inputs, comparator_noise, feedback=None):
     """Incremental first-order modulator over one interval along the last axis.
 
-    The integrator starts at zero and its first feedback is forced positive. Without feedback given, each
+    The integrator starts at zero, leaks a share of its state in each cycle, and its first feedback is
+    forced positive. Without feedback given, each
     later feedback is the sign of the integrator after the cycle before, as its comparator decides it;
     with feedback given (the same shape as inputs), that sequence is used instead. Returns the integrator
     after each cycle and the comparator's decisions.
     """
     gain = stage.integrator_gain
     step = stage.feedback_step
+    keep = 1.0 - stage.integrator_leak
     state = np.zeros(inputs.shape[:-1])
     trace = np.empty(inputs.shape)
     decisions = np.empty(inputs.shape, dtype=bool)
@@ -227,7 +234,7 @@ def integrate(stage, inputs, comparator_noise, feedback=None):
     for n in range(inputs.shape[-1]):
         if feedback is not None:
             present = feedback[..., n]
-        state = state + gain * (inputs[..., n] - step * present)
+        state = keep * state + gain * (inputs[..., n] - step * present)
         trace[..., n] = state
         decisions[..., n] = state + comparator_noise[..., n] > 0.0
         present = np.where(decisions[..., n], 1.0, -1.0)

@@ -136,6 +136,14 @@ def test_feedback_step_with_the_plate_capacitance():
     assert stage.feedback_step == pytest.approx((2 * 9e-15 * 0.6 + 0.5 * 40e-15 * 0.6) / 300e-15)
 
 
+def test_leak_follows_the_loop_gain():
+    stage = ideal_stage(detector_loop_gain=49.0)
+    inputs = np.zeros((1, 3))
+    trace, _ = model.integrate(stage, inputs, np.zeros_like(inputs), np.array([[1.0, 0.0, 0.0]]))
+    first = -stage.integrator_gain * stage.feedback_step
+    assert trace[0] == pytest.approx(first * np.array([1.0, 0.98, 0.98 ** 2]))
+
+
 def test_given_feedback_is_followed():
     stage = ideal_stage(detector_loop_gain=1e12)
     inputs = np.zeros((1, 4))

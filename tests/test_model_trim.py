@@ -157,6 +157,11 @@ def test_a_large_offset_after_the_swap_moves_the_residual(tmp_path, capsys):
     assert figures["residual_pct"] > 0.05
 
 
+def test_a_leaking_integrator_moves_the_residual(tmp_path, capsys):
+    figures = run_with_figures(tmp_path, capsys, detector_loop_gain=50.0)
+    assert figures["residual_pct"] > 0.03
+
+
 def test_garbled_figures_fail(tmp_path):
     (tmp_path / "figures.json").write_text(json.dumps({"c1": 1e-12, "capacitance": 2}))
     with pytest.raises(TypeError):
