@@ -322,6 +322,7 @@ def main(argv=None):
         print(f"detector_offset_uv = {1e6 * values['offset_after']:.5g}")
     stage = model.Stage(**values)
     print(f"trim_step_pct = {100 * model.trim_step(stage):.5g}")
+    print(f"trim_range_pct = {100 * model.trim_range(stage):.5g}")
     print_figures(report(stage, logic))
 
 

@@ -26,16 +26,20 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=16)
     parser.add_argument("--offset-after-uv", type=float,
                         help="replaces the figure's detector offset after the PN swap, in uV per cycle")
+    parser.add_argument("--detector-loop-gain", type=float,
+                        help="replaces the figure's loop gain of the detector integrator (linear)")
     args = parser.parse_args(argv)
     with open(args.figures) as handle:
         values = json.load(handle)
     if args.offset_after_uv is not None:
         values["offset_after"] = 1e-6 * args.offset_after_uv
+    if args.detector_loop_gain is not None:
+        values["detector_loop_gain"] = args.detector_loop_gain
     stage = model.Stage(**values)
     logic = model.read_logic(args.rtl)
     thresholds = [int(value) for value in args.thresholds.split(",")]
-    print(f"offset after the swap {1e6 * stage.offset_after:.3g} uV, skew {1e12 * stage.skew:.3g} ps, "
-          f"{args.seeds} seeds, both starts")
+    print(f"offset after the swap {1e6 * stage.offset_after:.4g} uV, detector loop gain "
+          f"{stage.detector_loop_gain:.4g}, skew {1e12 * stage.skew:.3g} ps, {args.seeds} seeds, both starts")
     print("| Threshold | Worst residual (%) | Median residual (%) | Conversions to 0.02% |")
     print("|---|---|---|---|")
     for threshold, worst, median, reached in study(stage, logic, thresholds, tuple(range(1, args.seeds + 1))):

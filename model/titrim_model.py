@@ -160,6 +160,12 @@ def trim_step(stage):
     return float((ratio[-1] - ratio[0]) / TRIM_UNITS)
 
 
+def trim_range(stage):
+    """Half the ratio span from code 0 to code 127, the largest start error the array can take out."""
+    ratio = trim_ratio(stage)[0]
+    return float((ratio[-1] - ratio[0]) / 2)
+
+
 # Stage
 
 def sub_adc(stage, vin, noise):

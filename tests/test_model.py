@@ -83,6 +83,12 @@ def test_trim_step_known_answer():
     assert model.trim_step(stage) == pytest.approx(2 * moved / 1e-12, rel=0.01)
 
 
+def test_trim_range_is_half_the_span():
+    stage = ideal_stage()
+    assert model.trim_range(stage) == pytest.approx(127 * model.trim_step(stage) / 2)
+    assert 0.005 < model.trim_range(stage) < 0.008
+
+
 def test_code_up_raises_the_ratio():
     stage = ideal_stage()
     ratio = model.trim_ratio(stage)[0]

@@ -146,6 +146,7 @@ def run_with_figures(tmp_path, capsys, **changes):
 def test_trim_from_block_figures(tmp_path, capsys):
     figures = run_with_figures(tmp_path, capsys)
     assert figures["trim_step_pct"] == pytest.approx(0.01, rel=0.05)
+    assert figures["trim_range_pct"] == pytest.approx(0.635, rel=0.05)
     assert figures["residual_pct"] < 0.05
     assert 150_000 < figures["conversions_to_target"] < 400_000
     assert figures["idle_code_steps"] == 0
