@@ -44,7 +44,7 @@ open. The [datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` 
 | Front-end skew, detector against C1 and C2 (project rows) | at most 10 ps | 17 to 42 ps | missed |
 | Detector sign, 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | 0 in 15 of 32 runs | missed |
 | Input-referred noise at 85 C (.noise estimate) | at most 100 uV | 121 uV (ss corners) | missed |
-| Trim residual and model agreement | 0.02 %, 10 % | not measured | the model is not built yet |
+| Trim residual and model agreement | 0.02 %, 10 % | not measured in that run | first model figures in [the model notes](doc/model.rst) |
 
 ![whole_run at tt](doc/plots/whole_run_tt.png)
 
