@@ -206,3 +206,20 @@ def test_ngspice_error_fails(tmp_path):
     deck.write_text("broken\nv1 a 0 1\nx1 a 0 missing_cell\n.control\nop\n.endc\n.end\n")
     with pytest.raises(RuntimeError):
         spice_run.run(str(deck), str(tmp_path), "broken", [])
+
+
+def test_threshold_study_table(capsys):
+    import threshold_study
+    threshold_study.main([str(CASES / "model_figures.json"), "--rtl", str(CASES / "titrim_ctrl_thresholds.sv"),
+                          "--thresholds", "4,32", "--seeds", "1"])
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| ") and line[2].isdigit()]
+    assert [row.split("|")[1].strip() for row in rows] == ["4", "32"]
+    for row in rows:
+        worst = float(row.split("|")[2])
+        assert 0.0 < worst < 0.05
+
+
+def test_threshold_study_without_figures_fails(tmp_path):
+    import threshold_study
+    with pytest.raises(FileNotFoundError):
+        threshold_study.main([str(tmp_path / "missing.json"), "--rtl", str(CASES / "titrim_ctrl_thresholds.sv")])
