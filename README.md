@@ -77,7 +77,7 @@ the specification's ranges, outside CI.
 | OpenROAD flow scripts under `$FLOW_HOME` | The logic through the kit's stock flow |
 | Python 3 with numpy and pytest | Measurement scripts and their tests |
 | GNU time (Debian package `time`) | The CPU time of each ngspice run in CI |
-| matplotlib | The whole-circuit plot, made by hand with `doc/plots/plot_whole_run.py` outside CI |
+| matplotlib | The whole-circuit and model agreement plots, made by hand with the scripts in `doc/plots/` outside CI |
 | Magic 8.3 with the kit's Magic setup | The detector layout, drawn by `layout/titrim_detector.tcl` (`make layout`) |
 | KLayout's Python module (`$PYTHON_EXE`) | The layout picture (`make layout-plot`) |
 
