@@ -35,8 +35,8 @@ First review of the plan
      - Misses detector_sign by chance
      - 300 fF units (600 fF input, 300 fF residue and DAC capacitors per side), carried into the OTA load
        and power.
-     - detector_sign with four mismatch samples at each corner and sign. Mismatch draws in model_trim are
-       not built yet (pending ``model``).
+     - detector_sign with four mismatch samples at each corner and sign, and a mismatch draw of every
+       detector unit in model_trim.
    * - 3
      - Detector and MDAC sample the input at different instants
      - 100 ps of skew at a 4.9 MHz full-scale input adds 24 to 30 mV·cycle over 128 cycles.
@@ -61,8 +61,8 @@ First review of the plan
      - Ultrasound overload is routine
      - Two more comparators flag an input beyond full scale (port ovr), and a window with any flagged
        cycle leaves the code alone.
-     - ctrl_bench runs over-range and idle windows. The over-range case of the whole circuit and the
-       over-range bursts of model_trim are not built yet (pending ``overrange_case`` and ``model``).
+     - ctrl_bench runs over-range and idle windows, and model_trim runs over-range bursts. The over-range
+       case of the whole circuit is not built yet (pending ``overrange_case``).
    * - 6
      - Noise budget left out the summing-node parasitic and the second stage
      - kT(C1 + C2 + Cp) gives 78 uV at ff_1v32_85c, and the second stage adds about kT/CL.
@@ -80,7 +80,7 @@ First review of the plan
      - One differing decision moves the integrator by two feedback steps.
      - Locked row cannot be verified
      - The model's feedback follows the decisions of the extracted run.
-     - model_agree. Not built yet (pending ``model``).
+     - model_agree, which prints apart the first cycle at which the model's own comparator would differ.
    * - 9
      - CPU estimates were low
      - About 28 s per whole-circuit cycle with about 1,400 transistors.
@@ -109,7 +109,7 @@ Second review of the plan
      - The over-range thresholds sit at 625 mV, 25 mV beyond full scale, with an offset sigma budget of
        6 mV.
      - comp_offset prints both over-range offsets, held by the rows ovr_offset_hi and ovr_offset_lo.
-       Their offsets in model_trim are not built yet (pending ``model``).
+       model_trim takes both from comp_offset at each corner.
    * - 2
      - With S = PN at D = 0 some inputs reverse the trim direction
      - 30% of cycles at 0.55 V and 70% at 0.10 V give a demodulated mean of +0.055 delta, the opposite sign
@@ -117,8 +117,7 @@ Second review of the plan
      - Trim runs to the wrong end
      - S is held at +1 when D = 0 (titrim_swap), so that cycle's error is multiplied by PN in the detector
        and averages out.
-     - The detector stimulus follows the same rule. A pulsed-input case in model_trim is not built yet
-       (pending ``model``).
+     - The detector stimulus follows the same rule, and model_trim has a pulsed-input case.
    * - 3
      - The trim row never sees the detector's mismatch offset after the swap
      - 100 uV left after the swap settles the loop 7.5 steps from the match while detector_sign still
@@ -133,8 +132,8 @@ Second review of the plan
      - Misses trim_residual over time
      - The logic accumulates the signed count over windows and steps when it reaches 1, 1, 2 or 4 for
        windows of 32, 128, 1024 or 4096 cycles, then clears it.
-     - ctrl_bench checks the accumulation at each window length. The worst residual over many windows and
-       seeds in model_trim is not built yet (pending ``model``).
+     - ctrl_bench checks the accumulation at each window length. model_trim prints the worst residual over
+       every window after conversion 400,000 with eight seeds and both starts.
    * - 5
      - The gain allowed at the swing limits breaks the static gain budget unseen
      - An OTA with 82 dB at mid-output and 66 dB near 0.3 V per side gives 0.11% gain error at full scale.
@@ -211,7 +210,7 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - With a threshold of 4 at 4096-cycle windows the settled code wanders two steps.
      - trim_residual met only at the edge
      - A threshold chosen from the model's worst residual.
-     - Not built yet (pending ``model``).
+     - model/threshold_study.py, which gives the smallest worst residual at 32 (doc/model.rst).
    * - 17
      - The first PN block after reset is not balanced
      - pn and half[0] both reset to 1, so the first block holds 17 ones.
