@@ -22,8 +22,6 @@ SETTLED = 400_000
 CONVERSIONS = 1_200_000
 SEEDS = tuple(range(1, 9))
 FREQUENCIES = (0.41e6, 1.07e6, 1.93e6, 2.71e6, 3.29e6, 4.13e6, 4.61e6, 4.9e6)
-# The detector row's own condition, 10 mV ahead of the PN swap, is applied in every case.
-OFFSET_BEFORE = 10e-3
 # The specification's output swing, 0.25 to 0.95 V per side at 1.08 V
 SWING = 0.7
 # Devices are silent in an ngspice transient, so the comparators' noise is this estimate
@@ -163,8 +161,10 @@ def detector_runs(root, header, netlist, folder, geometry):
     values["detector_loop_gain"] = 10 ** (loop["loop_dc_db"] / 20)
     spice_run.run(block_deck(root, "detector_offset", header, netlist, folder), folder, "block_detector_offset", [])
     # the model needs the offset's sign, which offset_uv, the row's figure, leaves out
-    offset = spice_run.post(DETECTOR_OFFSET_SCRIPT, folder, root, "block_detector_offset_post", ["offset_signed_uv"])
+    offset = spice_run.post(DETECTOR_OFFSET_SCRIPT, folder, root, "block_detector_offset_post",
+                            ["offset_signed_uv", "ahead_of_swap_uv"])
     values["offset_after"] = 1e-6 * offset["offset_signed_uv"]
+    values["offset_before"] = 1e-6 * offset["ahead_of_swap_uv"]
     return values
 
 
@@ -215,7 +215,6 @@ def stage_figures(results, environment):
         "overrange_lo": -0.625 + 1e-3 * comparators["offset_ovr_lo_mv"],
         "comparator_noise": COMPARATOR_NOISE,
         "skew": results["skew"]["skew"],
-        "offset_before": OFFSET_BEFORE,
         "temperature": float(environment["SIGNOFF_TEMP"]) + 273.15,
     })
     return values
@@ -320,6 +319,7 @@ def main(argv=None):
         print(f"ota_gain_db = {results['ota']['dc_gain_db']:.5g}")
         print(f"skew_signed_ps = {1e12 * values['skew']:.5g}")
         print(f"detector_offset_uv = {1e6 * values['offset_after']:.5g}")
+        print(f"detector_ahead_of_swap_uv = {1e6 * values['offset_before']:.5g}")
     stage = model.Stage(**values)
     print(f"trim_step_pct = {100 * model.trim_step(stage):.5g}")
     print(f"trim_range_pct = {100 * model.trim_range(stage):.5g}")

@@ -48,11 +48,11 @@ Every parameter comes from a run at the corner of the bench:
      - ``frontend_skew`` with a 4.9 MHz full-scale sine
    * - Detector loop gain
      - ``det_ota_ac``
-   * - Detector offset after the PN swap, with its sign
+   * - Detector offsets after and ahead of the PN swap, with their signs
      - ``detector_offset`` and its measurement script
 
 Two values are not simulated. The comparators' noise is taken as 1 mV rms, since ngspice devices are
-silent in a transient, and the offset ahead of the swap is the detector row's 10 mV.
+silent in a transient, and the output clips at the 0.7 V differential swing of the specification's budget.
 
 Benches
 -------

@@ -102,7 +102,7 @@ def test_main_outside_signoff_fails(monkeypatch):
 
 
 def block_results(offset_hi_mv=5.0, beta_gbw_mhz=80.0, ugf_mhz=160.0):
-    return {"values": {"c1": 1e-12, "c2": 1e-12, "offset_after": 2e-6},
+    return {"values": {"c1": 1e-12, "c2": 1e-12, "offset_after": 2e-6, "offset_before": -9e-3},
             "ota": {"dc_gain_db": 80.0, "beta_gbw_mhz": beta_gbw_mhz, "ugf_mhz": ugf_mhz, "pm_deg": 80.0},
             "comparators": {"offset_hi_mv": offset_hi_mv, "offset_lo_mv": -3.0, "offset_ovr_hi_mv": 1.0,
                             "offset_ovr_lo_mv": 2.0},
