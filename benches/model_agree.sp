@@ -1,4 +1,6 @@
 titrim polarity detector over one 128-cycle window, with the inputs the model needs, full-scale sine
+* The circuit and stimulus of benches/detector.sp, with the held input, D, PN and p2 saved for the model.
+* A change to that bench must be made here too, so that model_agree judges the same window.
 .param ratio_steps=16
 .param det_offset_mv=10
 .param window=128
