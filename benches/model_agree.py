@@ -59,7 +59,8 @@ def compare(stage, data):
     """Model integrator with the run's feedback, its gap to the run, and the model's own first differing decision."""
     window = int(round(float(np.median(data["window"]))))
     steps = float(np.median(data["steps"]))
-    stage.offset_before = 1e-3 * float(np.median(data["offset"]))
+    # the offset that the bench adds ahead of the swap comes on top of the detector's own
+    stage.offset_before = stage.offset_before + 1e-3 * float(np.median(data["offset"]))
     run = cycles(data)
     if run["bits"].size < window:
         raise ValueError(f"{run['bits'].size} cycles after the reset, {window} needed")

@@ -109,6 +109,15 @@ def test_a_flipped_decision_is_reported_apart():
     assert result["first_own_difference"] == 40
 
 
+def test_the_detector_offset_adds_to_the_bench_offset():
+    held, d, pn, _ = window_inputs(128)
+    integrator, bits = model_integrator(held, d, pn, offset_mv=12.0)
+    data = synthetic(integrator, bits, held, d, pn, offset_mv=10.0)
+    stage = model_agree.ideal_stage(dict(VALUES, offset_before=2e-3))
+    assert model_agree.compare(stage, data)["error_pct"] < 0.01
+    assert compare(data)["error_pct"] > 1.0
+
+
 def test_missing_reset_fails():
     held, d, pn, _ = window_inputs(32)
     integrator, bits = model_integrator(held, d, pn)
