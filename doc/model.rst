@@ -95,12 +95,12 @@ Results at typical
 ------------------
 
 The figures below are from ``signoff sim signoff/titrim.toml model_trim --corner tt_1v20_27c`` on a copy of
-commit 9897bcc to which the guard-interval RTL and the detector offset bench (``benches/detector_offset.sp``
+commit 162f347 to which the guard-interval RTL and the detector offset bench (``benches/detector_offset.sp``
 and ``.py``, not yet on main) were added. They come from the model, with schematic block runs and the
 extracted detector. The block runs gave 87.9 dB of OTA gain, a skew of +21.5 ps, a loop gain of 34.6 dB for
-the detector integrator, a feedback step of 74 mV at the residue scale and a detector offset of -1057 uV
-per cycle after the swap. That offset is 79 trim steps, so the code runs to its end and every trim row but
-the range and the idle case is missed:
+the detector integrator, a feedback step of 74 mV at the residue scale, and detector offsets of -8975 uV
+ahead of the swap and -1057 uV per cycle after it. The offset after the swap is 79 trim steps, so the code
+runs to its end and every trim row but the range and the idle case is missed:
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ the range and the idle case is missed:
    * - trim_step_pct, trim_range_pct
      - 0.0100, 0.636
    * - residual_pct, residual_median_pct
-     - 0.803, 0.437
+     - 0.793, 0.435
    * - conversions_to_target
      - 1,200,128 (never)
    * - pulsed_residual_pct, pulsed_code_excursion
@@ -118,18 +118,18 @@ the range and the idle case is missed:
    * - overrange_residual_pct
      - 0.791
    * - drift_residual_pct
-     - 0.796
+     - 0.788
    * - idle_code_steps
      - 0
    * - CPU, block runs and model
-     - 186 s
+     - 160 s
 
 Step threshold
 --------------
 
 We chose the threshold of 4096-cycle windows with ``model/threshold_study.py``, on the block figures of
-that run, with 16 seeds and both starts. The detector's offset and loop gain were replaced by hand to show
-the loop with a detector that meets its budget:
+that run, with 16 seeds and both starts. The detector's offset after the swap and its loop gain were
+replaced by hand to show the loop with a detector that meets its budget:
 
 .. list-table:: Worst residual (%) and conversions to 0.02%, by threshold
    :header-rows: 1
@@ -140,32 +140,32 @@ the loop with a detector that meets its budget:
      - 16
      - 32
    * - As measured (-1057 uV, 34.6 dB)
-     - 0.801, never
      - 0.797, never
-     - 0.791, never
+     - 0.795, never
      - 0.787, never
+     - 0.781, never
    * - 0 uV, 34.6 dB
-     - 0.065, 1,110,016
-     - 0.065, never
-     - 0.056, never
-     - 0.049, never
+     - 0.068, 884,736
+     - 0.061, never
+     - 0.058, never
+     - 0.048, never
    * - 0 uV, 60 dB
-     - 0.028, 204,800
-     - 0.026, 204,800
+     - 0.029, 204,800
+     - 0.026, 208,896
      - 0.019, 225,280
-     - 0.014, 270,336
+     - 0.013, 270,336
    * - 0 uV, 80 dB
      - 0.028, 204,800
      - 0.028, 204,800
      - 0.019, 212,992
-     - 0.012, 270,336
+     - 0.013, 270,336
    * - +5 uV, 80 dB
      - 0.036, 204,800
      - 0.026, 208,896
      - 0.020, 225,280
-     - 0.017, 278,528
+     - 0.015, 278,528
    * - -5 uV, 80 dB
-     - 0.029, 204,800
+     - 0.031, 204,800
      - 0.028, 204,800
      - 0.023, 221,184
      - 0.016, 270,336
@@ -177,7 +177,8 @@ votes, and the size of the feedback step hardly matters.
 After the offset, the leak is the larger problem of the present detector. With the integrator losing 1.8%
 of its state in each cycle, the forced first feedback leaves the integrator just above zero after a
 near-zero input, so intervals near the match tend to count +1 whatever the ratio error. The loop then stops
-0.05% or more from the match even with no offset, and needs about 60 dB of loop gain to recover.
+0.05% or more from the match even with no offset after the swap, and needs about 60 dB of loop gain to
+recover.
 
 Model against the extracted detector
 ------------------------------------
