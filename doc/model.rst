@@ -124,6 +124,10 @@ runs to its end and every trim row but the range and the idle case is missed:
    * - CPU, block runs and model
      - 160 s
 
+At ss_1v08_0c the same bench on the same copy took 952 CPU seconds, about 14 minutes of them in the
+detector offset run, against the 5 minutes planned for a model bench. It read 1.14% there, with -1662 uV per
+cycle after the swap and a skew of +33.8 ps.
+
 Step threshold
 --------------
 
@@ -183,9 +187,9 @@ recover.
 Model against the extracted detector
 ------------------------------------
 
-The ``model_agree`` run at tt_1v20_27c on the same copy (``signoff sim``, model against the extracted
-detector) reads 30.3% against the row's 10%, and the model's own comparator would first decide otherwise
-in cycle 5. The plot below shows both integrators and their gap.
+The ``model_agree`` run at tt_1v20_27c on a copy of commit 0cb606e with the same additions (``signoff sim``,
+model against the extracted detector) reads 32.0% against the row's 10%, and the model's own comparator
+would first decide otherwise in cycle 3. The plot below shows both integrators and their gap.
 
 .. image:: plots/model_agree_tt.png
 
