@@ -44,7 +44,7 @@ open. The [datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` 
 | Front-end skew, detector against C1 and C2 (project rows) | at most 10 ps | 17 to 42 ps | missed |
 | Detector sign, 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | 0 in 15 of 32 runs | missed |
 | Input-referred noise at 85 C (.noise estimate) | at most 100 uV | 121 uV (ss corners) | missed |
-| Trim residual and model agreement | 0.02 %, 10 % | not measured | the model is not built yet |
+| Trim residual and model agreement | 0.02 %, 10 % | not measured in that run | first model figures in [the model notes](doc/model.rst) |
 
 ![whole_run at tt](doc/plots/whole_run_tt.png)
 
@@ -78,7 +78,7 @@ the specification's ranges, outside CI. The logic's flow (`ctrl_flow`) takes eve
 | OpenROAD flow scripts under `$FLOW_HOME` | The logic through the kit's stock flow |
 | Python 3 with numpy and pytest | Measurement scripts and their tests |
 | GNU time (Debian package `time`) | The CPU time of each ngspice run in CI |
-| matplotlib | The whole-circuit plot, made by hand with `doc/plots/plot_whole_run.py` outside CI |
+| matplotlib | The whole-circuit and model agreement plots, made by hand with the scripts in `doc/plots/` outside CI |
 | Magic 8.3 with the kit's Magic setup | The detector layout, drawn by `layout/titrim_detector.tcl` (`make layout`) |
 | KLayout's Python module (`$PYTHON_EXE`) | The layout picture (`make layout-plot`) |
 
