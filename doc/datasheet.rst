@@ -34,7 +34,7 @@ the interval's input sum is the majority of its N + 1 decisions.
 The logic (``titrim_ctrl``) counts those decisions. Windows of 32 and 128 cycles are one guard interval each,
 and windows of 1024 and 4096 cycles are cut into intervals of 128 cycles. The signed count of each interval
 is added to an accumulator that carries over from window to window. At the end of each window the 7-bit
-thermometer trim code moves one step, and the accumulator is cleared, when the sum has reached 1, 1, 2 or 4
+thermometer trim code moves one step, and the accumulator is cleared, when the sum has reached 1, 1, 2 or 32
 for windows of 32, 128, 1024 or 4096 cycles. The code therefore moves at most one step per window. An
 interval is left out when fewer than a quarter of its cycles had D ≠ 0 or when any of its cycles was beyond
 full scale, so a short overload leaves out only the 128 cycles around it and the trim goes on. PN is

@@ -130,7 +130,7 @@ Second review of the plan
      - Near the match one 4096-cycle window's count is barely one sigma above its noise, yet the code
        always moves.
      - Misses trim_residual over time
-     - The logic accumulates the signed count over windows and steps when it reaches 1, 1, 2 or 4 for
+     - The logic accumulates the signed count over windows and steps when it reaches 1, 1, 2 or 32 for
        windows of 32, 128, 1024 or 4096 cycles, then clears it.
      - ctrl_bench checks the accumulation at each window length. model_trim prints the worst residual over
        every window after conversion 400,000 with eight seeds and both starts.
@@ -209,8 +209,8 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - The trim logic steps on too little evidence
      - With a threshold of 4 at 4096-cycle windows the settled code wanders two steps.
      - trim_residual met only at the edge
-     - A threshold chosen from the model's worst residual.
-     - model/threshold_study.py, which gives the smallest worst residual at 32 (doc/model.rst).
+     - A threshold of 32 at 4096-cycle windows, chosen from the model's worst residual.
+     - model/threshold_study.py, which gives the smallest worst residual at 32 (doc/model.rst), and model_trim.
    * - 17
      - The first PN block after reset is not balanced
      - pn resets to 1 and half[0] to 0, so cycles 0 and 16 both send a 1 and the first block holds 17 ones.

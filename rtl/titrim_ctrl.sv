@@ -26,11 +26,12 @@ module titrim_ctrl (
     // Step thresholds on the accumulated count, one per window length
     // Long windows step only when the count, accumulated over windows, reaches the threshold, because
     // near the match one window's count is barely above its noise and stepping on every window makes the
-    // settled code wander.
+    // settled code wander. The model's study (model/threshold_study.py) set the 4096-cycle threshold: 32 votes of
+    // 128-cycle intervals gave the smallest worst residual with a detector inside its budget.
     localparam int Threshold32 = 1;
     localparam int Threshold128 = 1;
     localparam int Threshold1024 = 2;
-    localparam int Threshold4096 = 4;
+    localparam int Threshold4096 = 32;
 
     // Guard interval, a power of two no longer than the longest window
     localparam int GuardCycles = 128;
