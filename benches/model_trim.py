@@ -78,8 +78,15 @@ def detector_geometry(text):
 def netlist_geometry(text):
     """Capacitor geometries of the MDAC, the trim array and the detector, and the wiring that matters."""
     mdac, _ = cap_instances(spice_run.subcircuit(text, "titrim_mdac"))
-    trim, trim_other = cap_instances(spice_run.subcircuit(text, "titrim_trim"))
-    units = [(w, l) for a, b, w, l in trim if {a, b} != {"x", "bridge"} and "bridge" in (a, b)]
+    trim_lines = spice_run.subcircuit(text, "titrim_trim")
+    trim, trim_other = cap_instances(trim_lines)
+    unit, _ = cap_instances(spice_run.subcircuit(text, "titrim_trim_unit"))
+    unit = [(w, l) for a, b, w, l in unit if "bridge" in (a, b)]
+    if len(unit) != 1:
+        raise ValueError(f"{len(unit)} capacitors on the bridge node in titrim_trim_unit, 1 expected")
+    # each instance of the unit subcircuit on the bridge node is one unit
+    units = unit * sum(1 for line in trim_lines
+                       if line.split()[-1] == "titrim_trim_unit" and line.split()[1] == "bridge")
     if len(units) != model.TRIM_UNITS:
         raise ValueError(f"{len(units)} trim units in the netlist, {model.TRIM_UNITS} expected")
     geometry = {

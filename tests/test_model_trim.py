@@ -21,8 +21,10 @@ def netlist(units=127, bridge="w=2.1u l=2.1u"):
              "Xc1p xp c1p cap_cmim w=25.76u l=25.76u",
              "Xc2p xp c2p cap_cmim w=25.76u l=25.76u", ".ends titrim_mdac",
              ".subckt titrim_trim a b x", f"xcb x bridge cap_cmim {bridge}", "cwbridge bridge vss 20f"]
-    lines += [f"xcu{i} bridge u{i} cap_cmim w=1.2u l=1.2u" for i in range(units)]
+    lines += [f"xu{i} bridge a b t{i} tb{i} vdd vss titrim_trim_unit" for i in range(units)]
     lines += [".ends titrim_trim",
+              ".subckt titrim_trim_unit bridge a b t tb vdd vss", "xcu bridge u cap_cmim w=1.2u l=1.2u",
+              "xna a t u vss sg13_lv_nmos w=0.3u l=0.13u", ".ends titrim_trim_unit",
               ".subckt titrim_detector binp binn tp tn",
               "X1 vss vss cap_cmim l=14.1u w=14.1u",
               "X2 tp binp cap_cmim l=14.1u w=14.1u", "X3 binp tp cap_cmim l=14.1u w=14.1u",
