@@ -75,8 +75,8 @@ def detector_geometry(text):
     }
 
 
-def netlist_geometry(text):
-    """Capacitor geometries of the MDAC, the trim array and the detector, and the wiring that matters."""
+def trim_geometry(text):
+    """Capacitor geometries of C1, C2 and the trim array, and the wiring on its bridge node."""
     mdac, _ = cap_instances(spice_run.subcircuit(text, "titrim_mdac"))
     trim_lines = spice_run.subcircuit(text, "titrim_trim")
     trim, trim_other = cap_instances(trim_lines)
@@ -89,13 +89,18 @@ def netlist_geometry(text):
                        if line.split()[-1] == "titrim_trim_unit" and line.split()[1] == "bridge")
     if len(units) != model.TRIM_UNITS:
         raise ValueError(f"{len(units)} trim units in the netlist, {model.TRIM_UNITS} expected")
-    geometry = {
+    return {
         "c1": pick(mdac, {("xp", "c1p")}, "C1"),
         "c2": pick(mdac, {("xp", "c2p")}, "C2"),
         "bridge": pick(trim, {("x", "bridge")}, "bridge"),
         "units": units,
         "bridge_wiring": sum(value for nodes, value in trim_other if "bridge" in nodes),
     }
+
+
+def netlist_geometry(text):
+    """Capacitor geometries of the MDAC, the trim array and the detector, and the wiring that matters."""
+    geometry = trim_geometry(text)
     geometry.update(detector_geometry(text))
     return geometry
 
@@ -123,18 +128,19 @@ def capacitor_values(geometry, figures, order):
     def mean(name):
         return float(np.mean([value(pair) for pair in geometry[name]]))
 
+    values = {"c1": mean("c1"), "c2": mean("c2"), "bridge": mean("bridge"), "trim_unit": mean("units"),
+              "bridge_wiring": geometry["bridge_wiring"]}
+    if "detector_input" not in geometry:
+        return values
     detector_units = [value(pair) for name in ("detector_input", "detector_residue", "detector_dac")
                       for pair in geometry[name]]
-    values = {
+    values.update({
         "detector_unit": float(np.mean(detector_units)),
         "detector_integrating": mean("detector_integrating"),
         "detector_feedback": mean("detector_feedback") + geometry["detector_feedback_coupling"],
         "detector_top_parasitic": geometry["detector_top_wiring"],
         "detector_feedback_parasitic": geometry["detector_feedback_wiring"],
-    }
-    if "units" in geometry:
-        values.update({"c1": mean("c1"), "c2": mean("c2"), "bridge": mean("bridge"),
-                       "trim_unit": mean("units"), "bridge_wiring": geometry["bridge_wiring"]})
+    })
     return values
 
 
@@ -309,8 +315,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--figures", help="block figures from an earlier run of this bench, for studies")
     parser.add_argument("--rtl", default=RTL)
+    parser.add_argument("--range", action="store_true",
+                        help="only the trim array's step and range, from the netlist's capacitors at this corner")
     args = parser.parse_args(argv)
     root = os.getcwd()
+    if args.range:
+        environment = spice_run.environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        with open(environment["SIGNOFF_NETLIST"]) as handle:
+            geometry = trim_geometry(handle.read())
+        stage = model.Stage(**measured_capacitors(geometry, environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"]))
+        print(f"trim_step_pct = {100 * model.trim_step(stage):.5g}")
+        print(f"trim_range_pct = {100 * model.trim_range(stage):.5g}")
+        return
     logic = model.read_logic(os.path.join(root, args.rtl))
     if args.figures:
         with open(args.figures) as handle:
