@@ -84,6 +84,10 @@ plots:
 		"settle, tt_1v20_27c, schematic: residue error over each amplify phase"
 	$(PYTHON) doc/plots/plot_whole_run.py $(RUNS)/whole_run/tt_1v20_27c/whole_run.txt doc/plots/whole_run_tt.png \
 		"whole_run, tt_1v20_27c, schematic with the extracted detector"
+	$(PYTHON) doc/plots/plot_model_agree.py $(RUNS)/model_agree/tt_1v20_27c/model_agree_curves.txt \
+		doc/plots/model_agree_tt.png "model_agree, tt_1v20_27c, extracted detector against the model"
+	$(PYTHON) doc/plots/plot_trim_convergence.py $(RUNS)/model_trim/tt_1v20_27c doc/plots/trim_convergence_tt.png \
+		"model_trim, tt_1v20_27c, model with the corner's block runs (extracted detector)"
 	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/titrim_detector.gds doc/plots/titrim_detector_layout.png
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
