@@ -7,7 +7,7 @@ CORNER ?= tt_1v20_27c
 RTL := rtl/titrim_ctrl.sv
 COSIM := build/rtl/titrim_ctrl_cosim
 
-.PHONY: all setup rtl generated regenerate plots test bench signoff crossings cases layout layout-plot clean
+.PHONY: all setup rtl generated regenerate plots results-table test bench signoff crossings cases layout layout-plot clean
 
 all: rtl layout generated
 
@@ -73,6 +73,12 @@ build/cases/%.txt:
 	mkdir -p $(dir $@)
 	rm -f $@
 	signoff sim cases/titrim_cases.toml $* --corner tt_1v20_27c > $@ 2>&1 || echo "$*: the run failed" >> $@
+
+# The datasheet's results table from the same run; RUN names it, such as "the sign-off run of commit abc1234"
+RUN ?= the last sign-off run
+
+results-table:
+	$(PYTHON) doc/results_table.py $(CONFIG) $(RUNS) "$(RUN)" doc/results_table.rst
 
 # The datasheet's curves, from the run folders that signoff run signoff/titrim.toml leaves in build/signoff/titrim
 RUNS ?= build/signoff/titrim/spec
