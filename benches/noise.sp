@@ -17,11 +17,15 @@ Xdetdiode ibias_det ibias_det vdd vdd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p p
 
 * amplify phase (p2)
 
-* control levels: s = 0 (C1 in feedback), D = 0 (C2 to vcm)
+* control levels: s = 0 (C1 in feedback), D = 0 (C2 to vcm) until the control section selects D = +1
 Rhi hi vdd 100 noisy=0
 Rlo lo 0 100 noisy=0
+Edzero dzero 0 vdd 0 1
+Edzero_n dzero_n 0 vdd 0 0
+Edhigh dhigh 0 vdd 0 0
+Edhigh_n dhigh_n 0 vdd 0 1
 Xmdac c1p c2p c1n c2n xp xn voutp voutn vrefp vrefn vcm lo
-+ hi lo lo hi lo hi lo hi lo hi lo hi lo hi hi lo vdd 0 titrim_mdac
++ hi lo lo hi lo hi lo hi lo hi dhigh dhigh_n lo hi dzero dzero_n vdd 0 titrim_mdac
 
 * OTA with loop-break sources at its outputs; the top level crosses the inputs
 Xota xn xp otap otan vcmfb ibias ibias_det vdd 0 vcmref lo hi titrim_ota
@@ -154,28 +158,49 @@ setplot op1
 let cpar = @n.xota1.x1a.nsg13_lv_nmos[cgg] + @n.xmdac1.xtpn.nsg13_lv_nmos[cdd] + 30f + 7f*20/327
 let ratio = cpar/(2*ac1.cunit)
 alterparam cpratio = $&ratio
+let cpar_ff = 1e15*cpar
+let cunit_ff = 1e15*ac1.cunit
+set cpar_ff = "$&cpar_ff"
+set cunit_ff = "$&cunit_ff"
 reset
+
+* Each figure is read from the plot that its own noise run leaves current, and every plot is then
+* destroyed, so a run that fails leaves no earlier total behind to be read in its place.
 
 * Sampled part, 1 kHz to 100 GHz. Opening the release switch freezes the summing-node charge over its
 * whole bandwidth, and the switch networks' poles reach a few GHz, so the band runs well beyond them.
 noise v(sample) vcref dec 20 1k 100g
-setplot noise2
 let sampled_uv = 1e6*sqrt(onoise_total)
 set sampled_uv = "$&sampled_uv"
+destroy all
 
 * Amplify phase, 1 kHz to 10 GHz, the differential output divided by the stage gain of 2. The OTA is not
 * auto-zeroed, so its flicker noise stays in every sample; below 1 kHz it drifts more slowly than the
 * trim loop's 4096-cycle window, which sees it as offset. The closed loop has no pole above a few GHz.
 noise v(voutp,voutn) vcref dec 20 1k 10g
-setplot noise4
-let amplify_uv = 1e6*sqrt(onoise_total)/2
-set amplify_uv = "$&amplify_uv"
+let amplify_zero_uv = 1e6*sqrt(onoise_total)/2
+set amplify_zero_uv = "$&amplify_zero_uv"
+destroy all
 
+* Run the amplify phase again with D = +1 and keep the worse. C2 then reaches the references through
+* single devices instead of the transmission gates at vcm, and neither case is the noisier at every
+* corner. D = -1 uses the same devices with the sides swapped.
+alter @edzero[gain] = 0
+alter @edzero_n[gain] = 1
+alter @edhigh[gain] = 1
+alter @edhigh_n[gain] = 0
+noise v(voutp,voutn) vcref dec 20 1k 10g
+let amplify_high_uv = 1e6*sqrt(onoise_total)/2
+set amplify_high_uv = "$&amplify_high_uv"
+destroy all
+
+let cunit_ff = $cunit_ff
+let cpar_ff = $cpar_ff
 let sampled_uv = $sampled_uv
-let amplify_uv = $amplify_uv
+let amplify_zero_uv = $amplify_zero_uv
+let amplify_high_uv = $amplify_high_uv
+let amplify_uv = (amplify_zero_uv + amplify_high_uv + abs(amplify_zero_uv - amplify_high_uv))/2
 let vin_rms_uv = sqrt(sampled_uv^2 + amplify_uv^2)
-let cpar_ff = 1e15*op1.cpar
-let cunit_ff = 1e15*ac1.cunit
-print cunit_ff cpar_ff sampled_uv amplify_uv vin_rms_uv
+print cunit_ff cpar_ff sampled_uv amplify_zero_uv amplify_high_uv amplify_uv vin_rms_uv
 .endc
 .end
