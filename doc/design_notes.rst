@@ -427,6 +427,104 @@ the attempts: input pair 16%, NMOS cascodes 13%, loads 17%, fixed sources 15.5%,
 switches 15.6%. Reaching 100 uV needs 2 to 2.4 times less amplify-phase noise power, which these steps did
 not approach within the power row.
 
+Noise, fourth attempt: output capacitance and the slewing it costs
+------------------------------------------------------------------
+
+We started the fourth attempt from the spectrum. A per-device breakdown of the noise bench's amplify-phase
+.noise at tt_1v20_27c (85 C) puts 65% of the noise power above 100 MHz, although beta·GBW is 78 MHz. The
+input pair's noise passes almost flat to about 300 MHz, because the cascode compensation holds the loop gain
+on a plateau near beta·gm1/gm_k past crossover (see "Flat loop gain with cascode compensation"). The loads,
+sinks and NMOS cascodes fill the band from 0.3 to 10 GHz. At the ss corners the p2 transmission gates at vcm
+get 0.48 V of gate drive, and the PMOS halves of z2 and f1 alone give 22% of the amplify noise. The remedy
+the spectrum points to is capacitance on the outputs and a larger Cc, not more gm.
+
+A 2 pF capacitor between the outputs is seen only by the differential loop, so cmfb_ac does not change. It
+took the amplify part to 72.1 uV at tt, 77.7 uV at the ss corners and 71.5 uV at ff_1v32_85c, 102.5 to
+105.0 uV in all, with no extra current and at least 66 degrees of phase margin. Settling broke: 0.0115% at
+ss_1v08_85c and 0.0137% at ff_1v32_85c, with the output common mode 13.2 and 13.7 mV off at the ss corners.
+The second stage is class A, and with Cc on the cascode source the first-stage output is free to jump. The
+driver of the falling side is overdriven, while the rising side gets only its load's 190 uA less the sink
+current that Cc pulls away. The output common mode dips by 190 to 220 mV, the low output reaches 0.15 V and
+the residue overshoots by 7 to 11% before it settles.
+
+Giving the rising side its charge costs current. We doubled the second stage (0.38 mA more at tt, about
+0.46 mW, so the stage would draw about 2.30 mW), put 5 pF between the outputs, raised Cc to 5 pF and made the
+p2 feedback and DAC switches twice as wide again. The results are below. Noise and settling meet their rows
+together only at their limits, and the output common mode misses at ss_1v08_0c. The wider switches also add
+junction capacitance to the bottom plates of C1 and C2, which moves the front end's tracking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise
+     - Settling
+     - Output common mode
+     - Phase margin
+   * - tt_1v20_27c
+     - 97.3 uV
+     - 0.0022 %
+     - 3.4 mV
+     - 84.2 deg
+   * - ss_1v08_0c
+     - 96.3 uV
+     - 0.0027 %
+     - **12.1 mV**
+     - 86.7 deg
+   * - ss_1v08_85c
+     - 96.3 uV
+     - 0.0095 %
+     - 4.3 mV
+     - 85.4 deg
+   * - ff_1v32_85c
+     - 99.9 uV
+     - 0.0097 %
+     - 4.8 mV
+     - 75.2 deg
+
+Gain, gain across the swing and the common-mode loop's margin held at every corner. Moving either way along
+this line does not help. With the doubled second stage and Cc of 5 pF but the switches as they were, 6 pF
+between the outputs gave 97.1 to 99.4 uV but settled to 0.026% at ss_1v08_85c. A 2.2 times larger second
+stage with 5.5 pF gave 100.3 uV at ff_1v32_85c, because the larger loads add their own noise and the faster
+second stage widens the plateau band. With 1.5 times the second-stage current, 4 pF between the outputs and
+Cc of 5.5 pF, settling reached 0.023% at ff_1v32_85c and 0.054% at ss_1v08_85c.
+
+The noise factor cannot be lowered in place of the capacitance. The other first-stage devices add 1.9 to 2.5
+times the input pair's own noise, mostly from the sinks, the degenerated fixed sources and the NMOS cascodes,
+and 1.08 V leaves no headroom for more degeneration. In the doubled-stage case, twice the fixed sources'
+resistor lowered the amplify noise power by 8% at ff_1v32_85c, but the gain at 0.3 V fell to 79.4 dB and the
+output common mode moved 10.6 mV at ss_1v08_85c.
+
+Two quick tries at a push-pull second stage, each with 2 pF between the outputs, did not help. Load gates
+coupled through 1 pF from the first-stage outputs cut the phase margin to 57 degrees at ff_1v32_85c and made
+the common-mode dip larger. Load gates coupled from the output common mode still dipped by 220 mV there, and
+the residue of the long run ended 55 mV from 2 Vin - D Vref.
+
+The design is left as it was. To meet the row with margin, the stage needs large-signal current that is not
+quiescent current, so that about 5 pF between the outputs can be slewed within the power row. That means a
+properly designed class-AB second stage whose output common mode is held during slewing, or a first stage
+without folding sources, whose noise factor we estimate near 1.5.
+
+The table and the 2 pF case come from the schematic with ``signoff sim`` of the noise, settle, ota_ac and
+cmfb_ac benches at each corner, with the cells changed as described and not kept. The breakdown, the
+waveforms and the other cases come from the same bench decks and corner models run by hand in ngspice, and
+the currents from the ota_ac deck's operating point at tt_1v20_27c.
+
+These noise figures come from the bench as it was, with D = 0 alone in the amplify phase (see the next
+entry). With D = +1 the case in the table reads 100.5 uV at ff_1v32_85c (by hand), so even its noise row
+does not hold.
+
+Noise bench read the amplify phase at D = 0 only
+------------------------------------------------
+
+The amplify-phase run held D = 0, where C2 reaches vcm through transmission gates. With D = +1 it reaches
+the references through single devices. At ff_1v32_85c that case is the noisier, 89.7 against 89.0 uV of
+amplify noise, while at the ss corners D = 0 is the noisier by 4.6 uV. The bench now runs both and keeps the
+worse. D = -1 uses the same devices with the sides swapped, so it is not run. The row now reads 117.8 uV at
+tt_1v20_27c, 121.1 uV at both ss corners and 118.2 uV at ff_1v32_85c (schematic, noise bench, ``signoff sim``).
+Each figure is read from the plot that its own run leaves current, and the plots are destroyed after it, so a
+run that fails leaves its figure missing instead of repeating an earlier total.
+
 Detector sampled late once drawn
 --------------------------------
 
