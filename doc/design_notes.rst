@@ -445,7 +445,9 @@ ss_1v08_85c and 0.0137% at ff_1v32_85c, with the output common mode 13.2 and 13.
 The second stage is class A, and with Cc on the cascode source the first-stage output is free to jump. The
 driver of the falling side is overdriven, while the rising side gets only its load's 190 uA less the sink
 current that Cc pulls away. The output common mode dips by 190 to 220 mV, the low output reaches 0.15 V and
-the residue overshoots by 7 to 11% before it settles.
+the residue overshoots by 7 to 11% before it settles. The tail (455 uA) also exceeds one side's folding
+current (380 uA), so the folding node of the side that takes the whole tail falls to about 0.27 V while
+slewing and has to recover before linear settling starts.
 
 Giving the rising side its charge costs current. We doubled the second stage (0.38 mA more at tt, about
 0.46 mW, so the stage would draw about 2.30 mW), put 5 pF between the outputs, raised Cc to 5 pF and made the
