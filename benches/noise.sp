@@ -199,8 +199,7 @@ let cpar_ff = $cpar_ff
 let sampled_uv = $sampled_uv
 let amplify_zero_uv = $amplify_zero_uv
 let amplify_high_uv = $amplify_high_uv
-let amplify_uv = (amplify_zero_uv + amplify_high_uv + abs(amplify_zero_uv - amplify_high_uv))/2
-let vin_rms_uv = sqrt(sampled_uv^2 + amplify_uv^2)
-print cunit_ff cpar_ff sampled_uv amplify_zero_uv amplify_high_uv amplify_uv vin_rms_uv
+* benches/noise_total.py keeps the worse amplify case and adds the sampled part
+print cunit_ff cpar_ff sampled_uv amplify_zero_uv amplify_high_uv
 .endc
 .end
