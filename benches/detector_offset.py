@@ -16,10 +16,11 @@ def read_wrdata(path):
 
 
 def cycle_readings(data, margin=1e-9):
-    """Integrator, PN, decision and calibration input at the end of each p2 from the window reset on.
+    """Integrator, PN and calibration input at the end of each p2 from the window reset on, and the decision.
 
     The first reading is the integrator's state after the reset cycle, so every later reading closes
-    one step of the window.
+    one step of the window. The decision that set a step's feedback is read just before its p2 rises,
+    since det_bit is valid only from the decision until then.
     """
     time = data["time"]
     level = 0.5 * np.max(data["p2"])
@@ -28,13 +29,20 @@ def cycle_readings(data, margin=1e-9):
     resets = crossings(time, data["wrst"], level, rising=False)
     if resets.size == 0:
         raise ValueError("the window reset never falls")
+    rises = crossings(time, data["p2"], level, rising=True)
     ends = crossings(time, data["p2"], level, rising=False)
-    reads = ends[ends > resets[-1]] - margin
+    reads, decisions = [], []
+    for end in ends[ends > resets[-1]]:
+        rise = rises[rises < end]
+        if rise.size == 0:
+            continue
+        reads.append(end - margin)
+        decisions.append(rise[-1] - margin)
     columns = {}
-    for name in ("integrator", "pn", "det_bit", "calibration"):
+    for name in ("integrator", "pn", "calibration"):
         columns[name] = np.interp(reads, time, data[name])
     columns["pn"] = np.where(columns["pn"] > level, 1.0, -1.0)
-    columns["det_bit"] = np.where(columns["det_bit"] > level, 1.0, -1.0)
+    columns["det_bit"] = np.where(np.interp(decisions, time, data["det_bit"]) > level, 1.0, -1.0)
     return columns
 
 

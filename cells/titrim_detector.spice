@@ -86,66 +86,46 @@ xrelp tp rel vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=2.9p pd=10.58u 
 xreln tn rel vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u
 * as xrelp
 
-* Feedback: one flying capacitor charged in p1 to +-(vrefp - vrefn) by the last
-* decision (forced positive during wrst), then put between the top plates in p2
-* through its own PN swap, so its switch charge and any sign asymmetry are
-* PN-modulated like the signal
+* Feedback: one flying capacitor charged in p1 to +-(vrefp - vrefn) and put between the top plates in
+* p2. Its polarity is the decision times the PN of the coming p2, so it reaches the integrator through the
+* same swap as the signal, and whatever of its charge does not follow the decision (switch charge, plate
+* wiring, unequal signs) arrives PN-modulated and cancels over a window.
 xcf fa fb cap_cmim w=2.4u l=2.4u
 * 9 fF: 1.2 V x 9 fF over 300 fF is a 36 mV step at the residue scale
-xfa1 vrefp det_bit fa1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* A to vrefp when neither det_bit nor wrst
-xfa2 fa1 wrst fadrv vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* series PMOS of the NOR-type driver
-xfa3 fadrv det_bit vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* A to vrefn when det_bit
-xfa4 fadrv wrst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* A to vrefn when wrst forces the first feedback positive
-xfb1 fbdrv det_n vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* B to vrefp when det_bit
-xfb2 fbdrv wrst_n vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* B to vrefp when wrst
-xfb3 fbdrv det_n fb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* series NMOS of the NAND-type driver
-xfb4 fb1 wrst_n vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* B to vrefn when neither
+
+* Polarity, the decision or the forced first feedback, times PN; minimum logic, settled 20 ns into p1
+xfn1 fn1 det_bit vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfn2 sum_n wrst fn1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfn3 sum_n det_bit vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfn4 sum_n wrst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfi1 sum sum_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfi2 sum sum_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfm1 sum pn pol vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfm1p sum pn_n pol vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfm2 sum_n pn_n pol vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfm2p sum_n pn pol vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfi3 pol_n pol vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfi4 pol_n pol vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* Plate drivers between vrefp and vrefn, A low and B high for a positive polarity
+xfa1 fadrv pol vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfa2 fadrv pol vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfb1 fbdrv pol_n vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfb2 fbdrv pol_n vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* p1 gates of the plates; small, only 9 fF to charge
 xfta_n fadrv p1 fa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* p1 gate of A; small, only 9 fF to charge
 xfta_p fadrv p1_n fa vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
 xftb_n fbdrv p1 fb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* p1 gate of B
 xftb_p fbdrv p1_n fb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
 * The top plates sit at vcm in p2, where a lone NMOS at 1.08 V measures hundreds of kilohms,
 * so every switch on the integrator side is a transmission gate
-xfpa fa p2 fa2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* p2 gate of A
-xfpap fa p2_n fa2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
-xfpb fb p2 fb2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* p2 gate of B
-xfpbp fb p2_n fb2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
-xfs1 fa2 pn tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* PN swap of the feedback, static in p2
-xfs1p fa2 pn_n tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
-xfs2 fb2 pn tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* PN swap
-xfs2p fb2 pn_n tn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
-xfs3 fa2 pn_n tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* PN swap
-xfs3p fa2 pn tn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
-xfs4 fb2 pn_n tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* PN swap
-xfs4p fb2 pn tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* PMOS half
+xfpa fa p2 tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfpap fa p2_n tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfpb fb p2 tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xfpbp fb p2_n tn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xipn_p pn_n pn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* minimum inverter
 xipn_n pn_n pn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* minimum inverter
 
 * Integrator: top plates join the amplifier inputs in p2. PN swaps both ends
 * of the integrating capacitors (x, y), which chops the amplifier, its

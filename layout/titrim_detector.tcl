@@ -332,18 +332,18 @@ set mos_rows {
         {sdnp    2.0  0.13 1 bdacn   d_lo_n refhi}
         {idhp    1.0  0.13 1 d_hi_n  d_hi   vdd}
         {idlp    1.0  0.13 1 d_lo_n  d_lo   vdd}
-        {fa1     1.0  0.13 1 fa1     det_bit vrefp}
-        {fa2     1.0  0.13 1 fa1     wrst   fadrv}
-        {fb1     1.0  0.13 1 fbdrv   det_n  vrefp}
-        {fb2     1.0  0.13 1 fbdrv   wrst_n vrefp}
+        {fn1     1.0  0.13 1 fn1     det_bit vdd}
+        {fn2     1.0  0.13 1 sum_n   wrst   fn1}
+        {fi1     1.0  0.13 1 sum     sum_n  vdd}
+        {fm1p    1.0  0.13 1 sum     pn_n   pol}
+        {fm2p    1.0  0.13 1 sum_n   pn     pol}
+        {fi3     1.0  0.13 1 pol_n   pol    vdd}
+        {fa1     1.0  0.13 1 fadrv   pol    vrefp}
+        {fb1     1.0  0.13 1 fbdrv   pol_n  vrefp}
         {fta_p   1.0  0.13 1 fadrv   p1_n   fa}
         {ftb_p   1.0  0.13 1 fbdrv   p1_n   fb}
-        {fpap    1.0  0.13 1 fa      p2_n   fa2}
-        {fpbp    1.0  0.13 1 fb      p2_n   fb2}
-        {fs1p    1.0  0.13 1 fa2     pn_n   tp}
-        {fs4p    1.0  0.13 1 fb2     pn     tp}
-        {fs3p    1.0  0.13 1 fa2     pn     tn}
-        {fs2p    1.0  0.13 1 fb2     pn_n   tn}
+        {fpap    1.0  0.13 1 fa      p2_n   tp}
+        {fpbp    1.0  0.13 1 fb      p2_n   tn}
     }}
     {nmos {
         {so1n    2.0  0.13 1 ao1     p2     ao1b}
@@ -380,18 +380,18 @@ set mos_rows {
         {sdnn    1.0  0.13 1 bdacn   d_hi   reflo}
         {idhn    0.5  0.13 1 d_hi_n  d_hi   vss}
         {idln    0.5  0.13 1 d_lo_n  d_lo   vss}
-        {fa3     0.5  0.13 1 fadrv   det_bit vrefn}
-        {fa4     0.5  0.13 1 fadrv   wrst   vrefn}
-        {fb3     0.5  0.13 1 fbdrv   det_n  fb1}
-        {fb4     0.5  0.13 1 fb1     wrst_n vrefn}
+        {fn3     0.5  0.13 1 sum_n   det_bit vss}
+        {fn4     0.5  0.13 1 sum_n   wrst   vss}
+        {fi2     0.5  0.13 1 sum     sum_n  vss}
+        {fm1     0.5  0.13 1 sum     pn     pol}
+        {fm2     0.5  0.13 1 sum_n   pn_n   pol}
+        {fi4     0.5  0.13 1 pol_n   pol    vss}
+        {fa2     0.5  0.13 1 fadrv   pol    vrefn}
+        {fb2     0.5  0.13 1 fbdrv   pol_n  vrefn}
         {fta_n   0.5  0.13 1 fadrv   p1     fa}
         {ftb_n   0.5  0.13 1 fbdrv   p1     fb}
-        {fpa     0.5  0.13 1 fa      p2     fa2}
-        {fpb     0.5  0.13 1 fb      p2     fb2}
-        {fs1     0.5  0.13 1 fa2     pn     tp}
-        {fs4     0.5  0.13 1 fb2     pn_n   tp}
-        {fs3     0.5  0.13 1 fa2     pn_n   tn}
-        {fs2     0.5  0.13 1 fb2     pn     tn}
+        {fpa     0.5  0.13 1 fa      p2     tp}
+        {fpb     0.5  0.13 1 fb      p2     tn}
     }}
 }
 
@@ -506,7 +506,7 @@ foreach p $ports {
 # column, which pass between the plates rather than under them, and each
 # capacitor row's channel runs in the gap above the row below it for the
 # same reason.
-set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb fa2 fb2}
+set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb}
 
 # Risers take the free slot nearest the middle of their terminals
 set slots {}

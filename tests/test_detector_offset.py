@@ -31,7 +31,9 @@ def synthetic(offset, gain=0.5, ahead=-9e-3, last=-0.7e-3, change=0.4e-3, leak=0
     # each cycle's level appears during its p2 and holds until the next
     shown = np.where(phase > 60e-9, level[cycle], level[np.maximum(cycle - 1, 0)])
     wrst = np.where(reset & (cycle == 3) & (phase > 1.6e-9) & (phase < 51e-9), VDD, 0.0)
-    return {"time": time, "p2": p2, "det_bit": np.where(decision[cycle] > 0, VDD, 0.0), "wrst": wrst,
+    # det_bit is valid only until p2 rises, so it reads the wrong way in p2 here
+    valid = np.where(p2 > 0, -decision[cycle], decision[cycle])
+    return {"time": time, "p2": p2, "det_bit": np.where(valid > 0, VDD, 0.0), "wrst": wrst,
             "pn": np.where(pn[cycle] > 0, VDD, 0.0), "calibration": sequence[cycle], "integrator": shown}, level
 
 
