@@ -58,8 +58,8 @@ rwrn wrstn_s wrst_n 100
 crelm rel 0 80f
 
 * the detector's own bootstraps and the release booster
-xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.66
-xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.66
+xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.79
+xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.79
 xboost p1e p1e_n common rel supply 0 titrim_booster
 cwbinp binp 0 50f
 cwbinn binn 0 50f

@@ -54,8 +54,8 @@ rwrn wrstn_s wrst_n 100
 crelm rel 0 80f
 
 * the detector's own bootstraps and the release booster
-xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.66
-xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.66
+xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.79
+xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.79
 xboost p1e p1e_n common rel supply 0 titrim_booster
 cwbinp binp 0 50f
 cwbinn binn 0 50f
@@ -93,7 +93,8 @@ cresn voutn 0 500f
 vdhi d_hi 0 0
 vdlo d_lo 0 0
 
-.option klu reltol=1e-3
+* Trapezoidal at reltol 1e-3 read -1069 uV against -1068 uV with gear at 1e-4 (tt) in a sixth of the CPU
+.option klu method=trap reltol=1e-3
 .save v(p2) v(det_bit) v(wrst) v(pn) v(calibration_level) v(xdet.y1) v(xdet.y2)
 * steps of up to 5 ns between the edges
 .tran 1n 3.61u 0 5n

@@ -50,8 +50,8 @@ xb1p vinp c1p p1 p1_n supply 0 titrim_bootstrap scale=1
 xb2p vinp c2p p1 p1_n supply 0 titrim_bootstrap scale=1
 xb1n vinn c1n p1 p1_n supply 0 titrim_bootstrap scale=1
 xb2n vinn c2n p1 p1_n supply 0 titrim_bootstrap scale=1
-xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.66
-xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.66
+xbdp vinp binp p1 p1_n supply 0 titrim_bootstrap scale=0.79
+xbdn vinn binn p1 p1_n supply 0 titrim_bootstrap scale=0.79
 xboost p1e p1e_n common rel supply 0 titrim_booster
 
 * MDAC amplifying its sample in p2, C1 in feedback and C2 to the DAC level that keeps the residue in
@@ -116,8 +116,9 @@ xnbb b vdd ub vss sg13_lv_nmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u 
 xpbb b vss ub vdd sg13_lv_pmos w=0.3u l=0.13u m=56 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 .ends trim_load
 
-* KLU at reltol 1e-3 read 6.26 ps against 6.09 ps at reltol 1e-4 (tt, full scale) in 57% of the CPU
-.option klu reltol=1e-3
+* The level cases need the configuration's reltol of 1e-4. At 1e-3 the MDAC's reading of a 50 mV sine
+* scattered by several picoseconds (3.3 ps against 8.4 ps at ss_1v08_85c and 0.3 V per side).
+.option klu
 .save v(vip_src) v(vim_src) v(rel) v(p1) v(voutp) v(voutn) v(xdet.tp) v(xdet.tn) i(vsup)
 .tran 0.5n 1.02u
 

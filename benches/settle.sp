@@ -103,8 +103,8 @@ Xcmfb voutp voutn vcm vcmfb p1 p1n p2 p2n vdd 0 vcmref titrim_cmfb
 
 * loads: the detector's input branch (its own bootstrapped switches and 600 fF per side) on the
 * input, next stage 0.5 pF and detector residue capacitor 0.3 pF on the outputs
-Xbdp vinp vdp p1 p1n vdd 0 titrim_bootstrap scale=0.66
-Xbdn vinn vdn p1 p1n vdd 0 titrim_bootstrap scale=0.66
+Xbdp vinp vdp p1 p1n vdd 0 titrim_bootstrap scale=0.79
+Xbdn vinn vdn p1 p1n vdd 0 titrim_bootstrap scale=0.79
 Xdetinp vdp vcm cap_cmim w=19.95u l=19.95u
 Xdetinn vdn vcm cap_cmim w=19.95u l=19.95u
 Xnextp voutp vcm cap_cmim w=18.2u l=18.2u

@@ -76,8 +76,8 @@ cwbn bridgen 0 20f
 
 * detector loads: its input branch (own bootstrapped switches, 600 fF per side) on the input and its
 * 300 fF residue capacitor on the outputs, both estimated as capacitors to the common mode
-xbdp vinp vsp p1 p1_n supply 0 titrim_bootstrap scale=0.66
-xbdn vinn vsn p1 p1_n supply 0 titrim_bootstrap scale=0.66
+xbdp vinp vsp p1 p1_n supply 0 titrim_bootstrap scale=0.79
+xbdn vinn vsn p1 p1_n supply 0 titrim_bootstrap scale=0.79
 xdetinp vsp common cap_cmim w=19.95u l=19.95u
 xdetinn vsn common cap_cmim w=19.95u l=19.95u
 xdetp voutp common cap_cmim w=14.09u l=14.09u

@@ -31,8 +31,8 @@ xb1p vinp c1p p1 p1_n avdd vss titrim_bootstrap scale=1
 xb2p vinp c2p p1 p1_n avdd vss titrim_bootstrap scale=1
 xb1n vinn c1n p1 p1_n avdd vss titrim_bootstrap scale=1
 xb2n vinn c2n p1 p1_n avdd vss titrim_bootstrap scale=1
-xbdp vinp vsp p1 p1_n avdd vss titrim_bootstrap scale=0.66
-xbdn vinn vsn p1 p1_n avdd vss titrim_bootstrap scale=0.66
+xbdp vinp vsp p1 p1_n avdd vss titrim_bootstrap scale=0.79
+xbdn vinn vsn p1 p1_n avdd vss titrim_bootstrap scale=0.79
 xboost p1e p1e_n vcm rel avdd vss titrim_booster
 
 * sub-ADC and swap decode
