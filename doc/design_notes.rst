@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while building titrim, with its cause and the fix. Every figure here comes from
 the schematic with estimated wire loads, either from ``signoff sim`` of the bench that the entry names or
-from the sign-off run of ``.ci/run`` on commit 51a058b.
+from the sign-off run of ``.ci/run`` on commit 51a058b, unless the entry says that it comes from the
+extracted detector.
 
 Trim logic read the wrong cycle's decisions
 -------------------------------------------
@@ -417,5 +418,96 @@ the schematic. The drawn detector adds 80 to 94 fF of wiring to each input plate
 top plate, and the bootstrap scale of 0.66 had been centred on the schematic. A trial with the detector's
 bootstraps at scale 0.76 in the skew bench alone (``signoff sim`` on commit 1d55d8d) read 5.2 to 6.1 ps at tt
 in every case and 8.9 ps at full scale at ss_1v08_85c, but 20 and 27 ps there at 0.9 and 0.3 V per side. The
-scale is not changed yet: the level cases at the slow hot corner need the release switches centred on the
-layout too.
+level cases at the slow hot corner looked as if they needed the release switches centred on the layout too.
+
+Part of that spread was the bench's own. At reltol 1e-3 the MDAC's reading of the 50 mV level sines scattered
+by several picoseconds, and a hand run of the skew deck at ss_1v08_85c, 0.3 V per side and scale 0.84 read
+3.3 ps there against 8.4 ps at reltol 1e-4 (extracted detector of commit dd38fea). The bench now runs at the
+configuration's reltol of 1e-4. What remains is real and lies mostly in the MDAC's branch. At ss_1v08_85c it
+takes its sample 602 ps after the release edge at full scale and 590 ps with 0.3 V per side, while the
+detector's branch moves by 4 ps, so the full-scale case reads earlier than the level cases there.
+
+The layout of commit 81b21bd has 89 and 76 fF of wiring on the input plates and 82 fF on each top plate. With
+the detector's bootstraps at scale 0.79 and the release switches left as drawn, every case is within 10 ps
+(``signoff sim`` of frontend_skew at commit 285e350, extracted detector):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale
+     - 0.3 V per side
+     - 0.9 V per side
+   * - tt_1v20_27c
+     - -3.8 ps
+     - -4.3 ps
+     - -3.3 ps
+   * - ss_1v08_0c
+     - -6.5 ps
+     - +0.6 ps
+     - -2.3 ps
+   * - ss_1v08_85c
+     - -6.5 ps
+     - +9.6 ps
+     - -3.3 ps
+   * - ff_1v32_85c
+     - -3.4 ps
+     - -2.1 ps
+     - -4.3 ps
+
+A negative skew means that the detector samples first. The 0.3 V case at ss_1v08_85c has only 0.4 ps of
+margin, and the same scale cannot move it without pushing the full-scale cases toward -10 ps, so a further
+layout change that adds wiring to an input plate needs this table again.
+
+Detector offset after the PN swap (open)
+----------------------------------------
+
+The detector_offset bench runs the extracted detector with its own bootstraps and booster on a quiet input
+at vcm with no ratio error, so everything ahead of the PN swap is the same in each cycle. It splits each of
+32 integrator steps into the parts that follow this and the last cycle's PN, the decision, a known 4 mV
+calibration residue (which gives the residue-to-integrator gain) and the integrator's level. The mean of
+what is left is the offset at the residue scale. All figures below are ``signoff sim`` of that bench at
+tt_1v20_27c on the extracted detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Offset
+     - Constant part
+     - Leak per cycle
+     - Integrator's mean level
+   * - c103ec5 (feedback through its own PN swap)
+     - -1069 uV
+     - -2.3 mV
+     - 1.8%
+     - -73 mV
+   * - 81b21bd (feedback polarity times PN)
+     - +650 uV
+     - -1.0 mV
+     - 2.1%
+     - -78 mV
+
+Two causes act after the swap. The feedback capacitor went through its own PN swap and then through the
+integrator's, so it reached the integrator unswapped, and so did all of its charge that does not follow
+the decision: switch charge, and its plates' wiring (19 and 22 fF once drawn) charged against a virtual
+ground that is not at vcm. The feedback polarity is now the decision times the PN of the coming p2 and the
+capacitor goes straight to the top plates, so that charge is chopped with the signal. The constant part fell
+from -2.3 to -1.0 mV.
+
+The second cause is a leak of about 2% of the integrator per cycle. The amplifier's input error, the
+integrator's level over its gain, is left on the 1.3 pF of top plates and lost at every reset. A DC sweep of
+titrim_det_ota alone at tt (schematic, run by hand) gave a differential gain of 295, or 49 dB, which with
+the top plates at 4.3 times the integrating capacitor accounts for the leak. The loop holds the integrator
+at the comparator's effective threshold, which the extracted detector puts near -75 mV, so the leak adds
++1.3 to +1.7 mV per cycle. The comparator sits after the swap, so every millivolt of its offset in a
+mismatch sample adds about 20 uV per cycle as well.
+
+We tried three ways to chop the comparator, swapping its inputs by the PN of the last p2 and decoding the
+decision with the same PN. With one latch open during p2, det_bit and the polarity logic changed at each PN
+change while the integrator was connected, and the feedback step differed by 25 mV between the two PN values.
+With a latch that changes as p2 falls, the input swap changed 0.3 ns before the decision, decisions came out
+wrong with the integrator at +190 and +280 mV, and the run took 3.8 CPU-minutes instead of 0.5. With the swap
+set during p2 and the decoding changed as p2 falls, the run at tt had not finished after 15 CPU-minutes and
+was stopped. None of them is kept. The next step is to find what stalls the last version, which has the right
+timing, or to raise the amplifier's gain by about 30 dB and bring the comparator's threshold to zero.
