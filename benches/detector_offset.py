@@ -16,11 +16,11 @@ def read_wrdata(path):
 
 
 def cycle_readings(data, margin=1e-9):
-    """Integrator, PN and calibration input at the end of each p2 from the window reset on, and the decision.
+    """Integrator, PN, calibration input and decision of each cycle from the window reset on.
 
-    The first reading is the integrator's state after the reset cycle, so every later reading closes
-    one step of the window. The decision that set a step's feedback is read just before its p2 rises,
-    since det_bit is valid only from the decision until then.
+    The integrator is read at the end of p2. The first reading is its state after the reset cycle, so
+    every later reading closes one step of the window. The decision that set a step's feedback is read
+    just before that step's p2 rises, after the feedback capacitor has been charged from it.
     """
     time = data["time"]
     level = 0.5 * np.max(data["p2"])
