@@ -511,3 +511,12 @@ wrong with the integrator at +190 and +280 mV, and the run took 3.8 CPU-minutes 
 set during p2 and the decoding changed as p2 falls, the run at tt had not finished after 15 CPU-minutes and
 was stopped. None of them is kept. The next step is to find what stalls the last version, which has the right
 timing, or to raise the amplifier's gain by about 30 dB and bring the comparator's threshold to zero.
+
+With the feedback chopped and the bootstraps at scale 0.79, the offset is +650 uV at tt_1v20_27c, -60 uV at
+ss_1v08_0c, +179 uV at ss_1v08_85c and +1307 uV at ff_1v32_85c, and -11 to +863 uV in the four mismatch
+samples at tt (``signoff sim`` of detector_offset, extracted, commits 81b21bd and 285e350). For +16 steps,
+detector_sign counted +1 to +3 in all four samples at tt_1v20_27c and at ss_1v08_85c, the wrong sign, and
+detector_short_window counted +1 for both signs of 32 steps at both corners (``signoff sim`` at commit
+f5bd7aa, extracted). The leak also lets the 10 mV input offset of those benches through: ahead of the swap
+it is PN-modulated, but the integrator's level follows the running sum of PN times 10 mV, and 2% of that
+level each cycle does not cancel.
