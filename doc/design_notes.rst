@@ -517,6 +517,6 @@ ss_1v08_0c, +179 uV at ss_1v08_85c and +1307 uV at ff_1v32_85c, and -11 to +863 
 samples at tt (``signoff sim`` of detector_offset, extracted, commits 81b21bd and 285e350). For +16 steps,
 detector_sign counted +1 to +3 in all four samples at tt_1v20_27c and at ss_1v08_85c, the wrong sign, and
 detector_short_window counted +1 for both signs of 32 steps at both corners (``signoff sim`` at commit
-f5bd7aa, extracted). The leak also lets the 10 mV input offset of those benches through: ahead of the swap
-it is PN-modulated, but the integrator's level follows the running sum of PN times 10 mV, and 2% of that
-level each cycle does not cancel.
+f5bd7aa, extracted). Those benches add 10 mV ahead of the swap, which the quiet-input offset bench does not.
+The leak can let part of it through, since the integrator's level then follows the running sum of PN times
+10 mV and the leak of that level need not cancel over a window. This is not measured yet.
