@@ -128,12 +128,14 @@ cpn pn 0 50f
 * levels for the sign rule
 vsteps steps_level 0 {ratio_steps}
 vwindow window_level 0 {window}
+voffset offset_level 0 {det_offset_mv}
 
 .csparam supply_level={vdd}
 * trtol 20 kept every count and moved the integrator by at most 1.54 mV of its 154 mV at tt, with 21 to 25%
 * less CPU than 7 (128-cycle windows at tt, ss_1v08_0c and ss_1v08_85c)
 .option klu reltol=1e-3 trtol=20
-.save v(det_bit) v(dlat) v(wrst) v(xdet.y1) v(xdet.y2) v(steps_level) v(window_level) i(vsup)
+.save v(det_bit) v(dlat) v(wrst) v(xdet.y1) v(xdet.y2) v(held) v(dac) v(pn) v(p2) v(ref_p) v(ref_n)
++ v(steps_level) v(window_level) v(offset_level) i(vsup)
 * steps of up to 5 ns between the edges
 .tran 1n {(window + 5)*100n} 0 5n
 
@@ -144,6 +146,8 @@ rusage totaltime
 meas tran supply_current avg i(vsup) from=300n
 let power_mw = -supply_current*supply_level*1e3
 echo "power_mw = $&power_mw"
-wrdata detector.txt v(det_bit) v(dlat) v(wrst) v(xdet.y2)-v(xdet.y1) v(steps_level) v(window_level)
+* the held input, D, PN and p2 are for model_agree, which runs this deck too
+wrdata detector.txt v(det_bit) v(dlat) v(wrst) v(xdet.y2)-v(xdet.y1) v(held) v(dac) v(pn) v(p2)
++ v(ref_p)-v(ref_n) v(steps_level) v(window_level) v(offset_level)
 .endc
 .end

@@ -8,7 +8,8 @@ import numpy as np
 import wrdata
 from residue_error import crossings
 
-COLUMNS = ("det_bit", "dlat", "wrst", "integrator", "steps", "window")
+COLUMNS = ("det_bit", "dlat", "wrst", "integrator", "held", "dac", "pn", "p2", "vref", "steps", "window",
+           "offset")
 
 
 def read_wrdata(path):

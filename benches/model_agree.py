@@ -8,14 +8,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import detector_sign  # noqa: E402
 import model_trim  # noqa: E402
 import spice_run  # noqa: E402
 import titrim_model as model  # noqa: E402
 import wrdata  # noqa: E402
 from residue_error import crossings  # noqa: E402
 
-DECK = "benches/model_agree.sp"
-COLUMNS = ("det_bit", "dlat", "wrst", "integrator", "held", "dac", "pn", "p2", "vref", "steps", "window", "offset")
+DECK = "benches/detector.sp"
+COLUMNS = detector_sign.COLUMNS
 
 
 def read_wrdata(path):
@@ -116,7 +117,7 @@ def block_runs(root, environment):
     spice_run.finish(window_run, [])
     with open(os.path.join(folder, "detector_figures.json"), "w") as handle:
         json.dump(values, handle, indent=1)
-    return values, os.path.join(folder, "model_agree.txt")
+    return values, os.path.join(folder, "detector.txt")
 
 
 def main(argv=None):

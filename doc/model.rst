@@ -83,8 +83,8 @@ cases use four seeds:
      - 0 V from a 0.5% start
      - ``idle_code_steps``
 
-``model_agree`` runs ``benches/model_agree.sp``, which is the detector bench with the detector's inputs
-saved, on the extracted detector over one 128-cycle window. The model is given the run's held input, D,
+``model_agree`` runs the detector bench ``benches/detector.sp``, which also saves the detector's inputs,
+on the extracted detector over one 128-cycle window. The model is given the run's held input, D,
 PN and window reset, and its feedback follows the run's decisions, so one differing decision cannot move
 it by two steps. Both integrators are read 1 ns before p2 ends, while the amplifier drives them. It prints
 the largest gap as a share of the extracted integrator's peak, and apart from it the first cycle at which

@@ -27,7 +27,9 @@ def synthetic(bits, steps=16, window=None, reset=True):
     integrator = np.where(bits[index], 0.02, -0.03)
     return {"time": time, "det_bit": det_bit, "dlat": dlat, "wrst": wrst, "integrator": integrator,
             "steps": np.full_like(time, float(steps)),
-            "window": np.full_like(time, float(window if window is not None else bits.size))}
+            "window": np.full_like(time, float(window if window is not None else bits.size)),
+            "held": np.zeros_like(time), "dac": np.zeros_like(time), "pn": np.zeros_like(time),
+            "p2": np.zeros_like(time), "vref": np.full_like(time, 0.6), "offset": np.full_like(time, 10.0)}
 
 
 def test_count_of_a_known_pattern():
