@@ -2,8 +2,8 @@
 * scale is the group's whole capacitance against one MDAC group (1 pF with about 0.2 pF of switches, trim
 * and wiring). Every device scales with it, the gate-node helpers too, so the boost ratio and the switch
 * resistance times the group's capacitance stay the same. The detector's group (600 fF with its p2 short
-* and wiring, about 0.69 pF) runs at 0.66. At 0.575, in proportion to the capacitance alone, it sampled
-* 12 to 27 ps after C1 and C2 over the corners, and at 0.69 it sampled 7 to 9 ps before them.
+* and the drawn layout's wiring) runs at 0.79, centred on the extracted layout. 0.66 had centred the
+* schematic, and on the layout it sampled 16 to 42 ps after C1 and C2.
 .subckt titrim_bootstrap vin vout ph ph_n vdd vss params: scale=1
 
 * boost capacitor, top plate on the boosted node

@@ -21,8 +21,8 @@ ratio 2 : 1 : 1, so only Vres − 2·Vin + D·Vref reaches its integrator. The s
 match between the instants at which the detector and C1 and C2 take the input, so the detector's input
 network is a scaled copy of the MDAC's. Each capacitor group (C1 and C2 on each side, and the detector's
 input pair on each side) has its own bootstrapped switch from the input pin (``titrim_bootstrap``, with
-``scale`` 1 for C1 or C2 and 0.66 for the detector's 600 fF pair). Scaled by capacitance alone the detector's
-would be 0.575, and 0.66 centred the skew of the schematic over the four corners. Every top plate
+``scale`` 1 for C1 or C2 and 0.79 for the detector's 600 fF pair). The detector's scale was centred on its
+extracted layout, whose wiring adds about 80 fF to each input plate. Every top plate
 is released to vcm by NMOS switches whose gates ``titrim_booster`` lifts to about vcm + vdd during p1, and
 the falling edge of that line (``rel``) ends the sample. The OTA is off the summing nodes in p1. It is reset
 by shorting its outputs and its first-stage outputs, so nothing but the release switches sets the sampling
