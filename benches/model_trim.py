@@ -128,8 +128,10 @@ def capacitor_values(geometry, figures, order):
     def mean(name):
         return float(np.mean([value(pair) for pair in geometry[name]]))
 
-    values = {"c1": mean("c1"), "c2": mean("c2"), "bridge": mean("bridge"), "trim_unit": mean("units"),
-              "bridge_wiring": geometry["bridge_wiring"]}
+    values = {}
+    if "units" in geometry:
+        values.update({"c1": mean("c1"), "c2": mean("c2"), "bridge": mean("bridge"), "trim_unit": mean("units"),
+                       "bridge_wiring": geometry["bridge_wiring"]})
     if "detector_input" not in geometry:
         return values
     detector_units = [value(pair) for name in ("detector_input", "detector_residue", "detector_dac")

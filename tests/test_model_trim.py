@@ -225,3 +225,21 @@ def test_threshold_study_without_figures_fails(tmp_path):
     import threshold_study
     with pytest.raises(FileNotFoundError):
         threshold_study.main([str(tmp_path / "missing.json"), "--rtl", str(CASES / "titrim_ctrl_thresholds.sv")])
+
+
+def test_capacitor_values_of_the_detector_alone():
+    geometry = model_trim.detector_geometry(netlist())
+    order = model_trim.geometry_order(geometry)
+    figures = {f"cap{index}": 1.5e-3 * pair[0] * pair[1] for index, pair in enumerate(order)}
+    values = model_trim.capacitor_values(geometry, figures, order)
+    assert "c1" not in values
+    assert values["detector_integrating"] == pytest.approx(1.5e-3 * 14.1e-6 ** 2)
+
+
+def test_trim_values_alone():
+    geometry = model_trim.trim_geometry(netlist())
+    order = model_trim.geometry_order(geometry)
+    figures = {f"cap{index}": 1.5e-3 * pair[0] * pair[1] for index, pair in enumerate(order)}
+    values = model_trim.capacitor_values(geometry, figures, order)
+    assert "detector_unit" not in values
+    assert values["bridge"] == pytest.approx(1.5e-3 * 2.1e-6 ** 2)
