@@ -167,9 +167,10 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
        with a ``scale`` parameter), every top plate is released to vcm by NMOS switches whose gates
        ``titrim_booster`` lifts to about vcm + vdd, and the OTA is off the summing nodes in p1.
      - The rows frontend_skew, frontend_skew_levels and frontend_skew_mismatch (bench frontend_skew), and
-       main_window. main_window is met. The skew rows are missed on the extracted detector (17 to 42 ps),
-       whose wiring the switch scaling does not yet include, and stand in ``signoff/pending``. The
-       near-Nyquist whole-circuit case is not built yet (pending ``nyquist_case``).
+       main_window. With the detector's bootstraps at scale 0.79, centred on its extracted layout, the skew
+       rows read within 10 ps at every corner and level and in the mismatch samples. The near-Nyquist
+       whole-circuit window (``make cases``) steps toward the match, with the detector's per-cycle input at
+       most 0.18 of its feedback step.
    * - 11
      - The MDAC's own tracking lag followed the input level
      - The transmission gates after the shared bootstrap gave 0.1 to 1.65 ns of lag at ss_1v08_0c.
@@ -203,8 +204,11 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - The p2 switches between the swap and the integrating capacitors inject about 0.27 fC each, and 3%
        mismatch is about 50 uV per cycle against the 5 uV budget.
      - Misses trim_residual
-     - Measure it on the extracted detector and match by layout where needed.
-     - The detector offset row is not built yet (pending ``detector_offset``).
+     - Measure it on the extracted detector. The feedback charge now follows PN, so it is chopped with the
+       signal.
+     - The rows detector_offset and detector_offset_mismatch of ``signoff/titrim_detector.toml`` (bench
+       detector_offset, extracted, every corner and four samples), read by model_trim. Still missed by
+       hundreds of uV per cycle, set by the integrator's leak through its 49 dB amplifier (pending).
    * - 16
      - The trim logic steps on too little evidence
      - With a threshold of 4 at 4096-cycle windows the settled code wanders two steps.
@@ -223,8 +227,8 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - Trim stalls under echo overloads
      - Over-range and activity are judged per 128-cycle guard interval, and the code still moves at
        most one step per window.
-     - ctrl_bench's over-range case, with bursts of 3 cycles in every 4096-cycle window. The whole-circuit
-       case and the bursts of model_trim are not built yet (pending ``overrange_case`` and ``model``).
+     - ctrl_bench's over-range case, with bursts of 3 cycles in every 4096-cycle window, the over-range
+       bursts of model_trim, and the whole-circuit over-range window (``make cases``), which holds the code.
    * - 19
      - Measurements that pass when they cannot measure
      - settle compared each residue only with its own later value, and ota_ac started its lowest gain at
@@ -242,15 +246,16 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - The detector row judged the bench, not the circuit
      - The residue is built inside the deck from the charge the detector's own capacitors hold after the
        release, with the detector's bootstrapped and release switches in the deck.
-     - detector_sign, missed in 15 of 32 runs by an offset after the PN swap (pending), and the skew rows
-       of finding 10.
+     - detector_sign, still missed by the offset after the PN swap of finding 15 (pending), and the skew
+       rows of finding 10, now met.
    * - 21
      - CI cost more than a 2-core machine can run in time
      - The first CI took about 300 CPU-minutes.
      - CI would stop landing
      - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches (whole_run, comp_offset and
        frontend_skew checked against their figures at reltol 1e-4; whole_window's check did not finish),
-       phase sources in place of the clock generator in the detector bench, and fewer cycles in the skew
-       bench.
+       phase sources in place of the clock generator in the detector bench, fewer cycles in the skew
+       bench, a truncation tolerance (trtol) of 20 in the detector, comparator and whole-window benches and
+       KLU in the start-up bench, each checked against its own figures, and the logic flow on two threads.
      - ``.ci/run`` prints each bench's CPU time and the total. The budget is still missed (359
        CPU-minutes, pending ``ci_cpu``), most of it in the 40 detector runs on the extracted layout.
