@@ -5,6 +5,7 @@ import os
 
 import numpy as np
 
+import detector_sign
 import wrdata
 from residue_error import crossings
 
@@ -26,9 +27,7 @@ def cycle_readings(data, margin=1e-9):
     level = 0.5 * np.max(data["p2"])
     if level <= 0.0:
         raise ValueError("p2 never rises")
-    resets = crossings(time, data["wrst"], level, rising=False)
-    if resets.size == 0:
-        raise ValueError("the window reset never falls")
+    resets = detector_sign.window_resets(data, level)
     rises = crossings(time, data["p2"], level, rising=True)
     ends = crossings(time, data["p2"], level, rising=False)
     reads, decisions = [], []

@@ -16,16 +16,21 @@ def read_wrdata(path):
     return wrdata.read_wrdata(path, COLUMNS)
 
 
+def window_resets(data, level):
+    """Times where the window reset falls, read at a logic level."""
+    resets = crossings(data["time"], data["wrst"], level, rising=False)
+    if resets.size == 0:
+        raise ValueError("the window reset never falls")
+    return resets
+
+
 def decisions(data, margin=1e-9):
     """Decisions of the window that starts when the reset falls, each read margin before its clock falls."""
     time = data["time"]
     level = 0.5 * np.max(data["dlat"])
     if level <= 0.0:
         raise ValueError("the comparator clock never rises")
-    resets = crossings(time, data["wrst"], level, rising=False)
-    if resets.size == 0:
-        raise ValueError("the window reset never falls")
-    start = resets[0]
+    start = window_resets(data, level)[0]
     rises = crossings(time, data["dlat"], level, rising=True)
     falls = crossings(time, data["dlat"], level, rising=False)
     bits, integrator = [], []

@@ -35,9 +35,7 @@ def cycles(data, margin=1e-9, before_end=5e-9):
     level = 0.5 * np.max(data["dlat"])
     if level <= 0.0:
         raise ValueError("the comparator clock never rises")
-    resets = crossings(time, data["wrst"], level, rising=False)
-    if resets.size == 0:
-        raise ValueError("the window reset never falls")
+    resets = detector_sign.window_resets(data, level)
     falls = crossings(time, data["dlat"], level, rising=False)
     p2_ends = crossings(time, data["p2"], 0.5 * np.max(data["p2"]), rising=False)
     rows = []
