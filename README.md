@@ -20,9 +20,9 @@ Every sampling capacitor group has its own bootstrapped switch from the input pi
 and every top plate is released to vcm by NMOS switches whose gates a clock booster lifts to about vcm + vdd.
 The detector's network is a scaled copy of the MDAC's, so that both take the input at the same instant. The
 OTA is reset by shorts in p1 and stays off the summing nodes while they sample. The polarity detector is drawn
-in Magic (below), and every bench that contains it simulates its extracted layout. Its wiring makes it sample
-17 to 42 ps after C1 and C2 against a 10 ps row (6 ps at tt and 0.2 ps at ss_1v08_0c on the schematic), so
-its switches still have to be centred on the layout.
+in Magic (below), and every bench that contains it simulates its extracted layout. A numpy model of the stage
+and its trim loop (`model/titrim_model.py`, described in [doc/model.rst](doc/model.rst)) carries the rows that
+are too long for transistors, with every parameter taken from block runs at the same corner.
 
 ![Polarity detector layout](doc/plots/titrim_detector_layout.png)
 
@@ -66,7 +66,10 @@ own tests of its measurement scripts. `.ci/run` does both, runs `signoff run` on
 `signoff/` (the stage, and the drawn detector on its own), prints `signoff/pending`, and prints the CPU time
 of every bench and of the whole run. `make crossings` runs each block's shortest bench at the crossings of
 the specification's ranges, outside CI. The logic's flow (`ctrl_flow`) takes every core unless
-`CTRL_FLOW_CORES` gives fewer, for a machine that others share.
+`CTRL_FLOW_CORES` gives fewer, for a machine that others share. `make cases` runs two more whole-circuit
+windows outside CI (near Nyquist and beyond full scale), `make plots` and `make results-table` remake the
+datasheet's curves and results table from the folders of a sign-off run, and `make regenerate` rewrites the
+trim array and its step bench from `cells/generate_trim.py`.
 
 ## Tools
 
@@ -78,7 +81,7 @@ the specification's ranges, outside CI. The logic's flow (`ctrl_flow`) takes eve
 | OpenROAD flow scripts under `$FLOW_HOME` | The logic through the kit's stock flow |
 | Python 3 with numpy and pytest | Measurement scripts and their tests |
 | GNU time (Debian package `time`) | The CPU time of each ngspice run in CI |
-| matplotlib | The whole-circuit and model agreement plots, made by hand with the scripts in `doc/plots/` outside CI |
+| matplotlib | The datasheet's curves (`make plots`), outside CI |
 | Magic 8.3 with the kit's Magic setup | The detector layout, drawn by `layout/titrim_detector.tcl` (`make layout`) |
 | KLayout's Python module (`$PYTHON_EXE`) | The layout picture (`make layout-plot`) |
 
@@ -93,5 +96,7 @@ the specification's ranges, outside CI. The logic's flow (`ctrl_flow`) takes eve
 | `layout/` | The Magic script that draws the polarity detector |
 | `signoff/` | The sign-off configuration, the locked rows and the pending list |
 | `tests/` | Tests of the measurement scripts, and `tests/faults/` with the planted faults |
+| `model/` | The numpy model of the stage and its trim loop, and the threshold study |
 | `crossings/` | The sign-off configuration with the crossing corners added, for `make crossings` |
+| `cases/` | The sign-off configuration with the two whole-circuit cases added, for `make cases` |
 | `doc/` | Datasheet, design review and design notes |
