@@ -6,7 +6,7 @@ Xbias ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=2.9p as=4.35p pd=21.16
 Xdet ibias_det ibias vss vss sg13_lv_nmos w=9u l=2u ng=2 ad=1.305p as=2.61p pd=9.58u ps=19.16u $ 10 uA to the detector OTA; narrower than half the master because its drain sits near 0.7 V
 Xbp_sink bpk ibias vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=3.48p as=5.22p pd=25.16u ps=37.74u $ 24 uA reference for the second-stage loads and the input cascode bias
 Xbp_casc vbp vbnc bpk vss sg13_lv_nmos w=23u l=1u ng=2 ad=3.335p as=6.67p pd=23.58u ps=47.16u $ cascode holds the reference at the sinks' drain voltage, so the currents balance at any vdd
-Xbp vbp vbp bps vdd sg13_lv_pmos w=112.5u l=1u ng=9 ad=18.125p as=18.125p pd=127.9u ps=127.9u $ PMOS diode, same length and density as the second-stage loads
+Xbp vbp vbp bps vdd sg13_lv_pmos w=187.5u l=1u ng=15 ad=29p as=29p pd=204.64u ps=204.64u $ PMOS diode, same length and density as the second-stage loads
 * every source on vbp carries the loads' degeneration, scaled to its current
 Xbpr bps vdd vss rppd w=2u l=9.3u
 Xbpc_sink vbpc ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u $ 10 uA for the PMOS cascode gate
@@ -16,7 +16,7 @@ Xbpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58
 Xbnc_src vbnc vbpc vdd vdd sg13_lv_pmos w=2.4u l=2u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ 12 uA, same length and density as the vbpc diode
 Xbnc vbnc vbnc bnc vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=4.64p as=6.96p pd=33.16u ps=49.74u $ replica of the NMOS cascode at its current density
 Xbnc_low bnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u ad=0.928p as=0.928p pd=6.98u ps=6.98u $ runs in triode and sets the sink drain voltage near 0.15 V
-Xbic_src vbic vbp bics vdd sg13_lv_pmos w=56.25u l=1u ng=5 ad=9.7875p as=9.7875p pd=69.24u ps=69.24u $ 12 uA for the input cascode gate
+Xbic_src vbic vbp bics vdd sg13_lv_pmos w=93.75u l=1u ng=8 ad=13.594p as=16.992p pd=96.07u ps=120.09u $ 12 uA for the input cascode gate
 Xbic_srcr bics vdd vss rppd w=1u l=9.3u
 Xbic1 vbic vbic bic vss sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ two diodes stacked on the tail node hold the input pair drain-source voltage over corners
 Xbic2 bic bic tail vss sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ lower diode of the stack, its 12 uA joins the tail current
@@ -81,10 +81,10 @@ Xpd vpcm vpcm pds vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=5.8p as=6.96p pd=42.9u 
 Xpdr pds vdd vss rppd w=2u l=7.5u
 
 * second stage
-Xdra outp o1a vss vss sg13_lv_nmos w=36u l=1.25u ng=4 ad=5.22p as=7.83p pd=37.16u ps=55.74u $ 190 uA driver, narrow and long so that its gate keeps the NMOS cascode saturated at ff and 85 C
-Xdrb outn o1b vss vss sg13_lv_nmos w=36u l=1.25u ng=4 ad=5.22p as=7.83p pd=37.16u ps=55.74u $ common-source driver
-Xlda outp vbp lsa vdd sg13_lv_pmos w=900u l=1u ng=90 ad=130.5p as=133.4p pd=926.1u ps=946.68u $ 190 uA load, wide so it stays saturated at 0.9 V out and 1.08 V
-Xldb outn vbp lsb vdd sg13_lv_pmos w=900u l=1u ng=90 ad=130.5p as=133.4p pd=926.1u ps=946.68u $ load
+Xdra outp o1a vss vss sg13_lv_nmos w=38u l=1.2u ng=4 ad=5.51p as=8.265p pd=39.16u ps=58.74u $ 190 uA driver; a narrower one lifts its gate and the NMOS cascode headroom at ff and 85 C, but loses gm and adds noise
+Xdrb outn o1b vss vss sg13_lv_nmos w=38u l=1.2u ng=4 ad=5.51p as=8.265p pd=39.16u ps=58.74u $ common-source driver
+Xlda outp vbp lsa vdd sg13_lv_pmos w=1500u l=1u ng=150 ad=217.5p as=220.4p pd=1543.5u ps=1564.08u $ 190 uA load, wide for a low saturation voltage at 0.9 V out and 1.08 V
+Xldb outn vbp lsb vdd sg13_lv_pmos w=1500u l=1u ng=150 ad=217.5p as=220.4p pd=1543.5u ps=1564.08u $ load
 * 150 ohm under each load halves its noise at a 30 mV cost in swing
 Xldar lsa vdd vss rppd w=12u l=7u
 Xldbr lsb vdd vss rppd w=12u l=7u
