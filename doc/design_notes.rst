@@ -652,10 +652,10 @@ Crossings and sign-off corners after the OTA changes
 With both changes every OTA row holds at the four sign-off corners and at the four crossings (schematic,
 ``signoff sim`` on commit 1916edd, the crossings with the crossings configuration). The noise row is still
 missed, as the fourth attempt left it, and the noise bench runs at the sign-off corners only. The OTA draws
-1.35 mA at tt_1v20_27c, as before, from the ota_ac deck's operating point. The startup bench reads 2 cycles
-at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c, one more than before at tt_1v20_27c. Run by hand at tt_1v20_27c, the first cycle after
-the ramp misses by 21.7 mV against 0.17 mV before, and by 3.6 mV with the 1500 um loads alone, so the loads'
-gate capacitance on vbp slows the bias start.
+1.35 mA at tt_1v20_27c, as before, from the ota_ac deck's operating point. The startup bench reads 2 cycles at
+tt_1v20_27c, ss_1v08_0c and ff_1v32_85c, one more than before at tt_1v20_27c. Run by hand at tt_1v20_27c, the
+first cycle after the ramp misses by 21.7 mV against 0.17 mV before, and by 3.6 mV with the 1500 um loads
+alone, so the loads' gate capacitance on vbp slows the bias start.
 
 .. list-table::
    :header-rows: 1
