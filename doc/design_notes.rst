@@ -537,7 +537,6 @@ the schematic. The drawn detector adds 80 to 94 fF of wiring to each input plate
 top plate, and the bootstrap scale of 0.66 had been centred on the schematic. A trial with the detector's
 bootstraps at scale 0.76 in the skew bench alone (``signoff sim`` on commit 1d55d8d) read 5.2 to 6.1 ps at tt
 in every case and 8.9 ps at full scale at ss_1v08_85c, but 20 and 27 ps there at 0.9 and 0.3 V per side. The
-<<<<<<< HEAD
 level cases at the slow hot corner looked as if they needed the release switches centred on the layout too.
 
 Part of that spread was the bench's own. At reltol 1e-3 the MDAC's reading of the 50 mV level sines scattered
@@ -550,9 +549,96 @@ detector's branch moves by 4 ps, so the full-scale case reads earlier than the l
 The layout of commit 81b21bd has 89 and 76 fF of wiring on the input plates and 82 fF on each top plate. With
 the detector's bootstraps at scale 0.79 and the release switches left as drawn, every case is within 10 ps
 (``signoff sim`` of frontend_skew at commit 285e350, extracted detector):
-=======
-scale is not changed yet: the level cases at the slow hot corner need the release switches centred on the
-layout too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale
+     - 0.3 V per side
+     - 0.9 V per side
+   * - tt_1v20_27c
+     - -3.8 ps
+     - -4.3 ps
+     - -3.3 ps
+   * - ss_1v08_0c
+     - -6.5 ps
+     - +0.6 ps
+     - -2.3 ps
+   * - ss_1v08_85c
+     - -6.5 ps
+     - +9.6 ps
+     - -3.3 ps
+   * - ff_1v32_85c
+     - -3.4 ps
+     - -2.1 ps
+     - -4.3 ps
+
+A negative skew means that the detector samples first. The 0.3 V case at ss_1v08_85c has only 0.4 ps of
+margin, and the same scale cannot move it without pushing the full-scale cases toward -10 ps, so a further
+layout change that adds wiring to an input plate needs this table again.
+
+Detector offset after the PN swap (open)
+----------------------------------------
+
+The detector_offset bench runs the extracted detector with its own bootstraps and booster on a quiet input
+at vcm with no ratio error, so everything ahead of the PN swap is the same in each cycle. It splits each of
+32 integrator steps into the parts that follow this and the last cycle's PN, the decision, a known 4 mV
+calibration residue (which gives the residue-to-integrator gain) and the integrator's level. The mean of
+what is left is the offset at the residue scale. All figures below are ``signoff sim`` of that bench at
+tt_1v20_27c on the extracted detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Offset
+     - Constant part
+     - Leak per cycle
+     - Integrator's mean level
+   * - c103ec5 (feedback through its own PN swap)
+     - -1069 uV
+     - -2.3 mV
+     - 1.8%
+     - -73 mV
+   * - 81b21bd (feedback polarity times PN)
+     - +650 uV
+     - -1.0 mV
+     - 2.1%
+     - -78 mV
+
+Two causes act after the swap. The feedback capacitor went through its own PN swap and then through the
+integrator's, so it reached the integrator unswapped, and so did all of its charge that does not follow
+the decision: switch charge, and its plates' wiring (19 and 22 fF once drawn) charged against a virtual
+ground that is not at vcm. The feedback polarity is now the decision times the PN of the coming p2 and the
+capacitor goes straight to the top plates, so that charge is chopped with the signal. The constant part fell
+from -2.3 to -1.0 mV.
+
+The second cause is a leak of about 2% of the integrator per cycle. The amplifier's input error, the
+integrator's level over its gain, is left on the 1.3 pF of top plates and lost at every reset. A DC sweep of
+titrim_det_ota alone at tt (schematic, run by hand) gave a differential gain of 295, or 49 dB, which with
+the top plates at 4.3 times the integrating capacitor accounts for the leak. The loop holds the integrator
+at the comparator's effective threshold, which the extracted detector puts near -75 mV, so the leak adds
++1.3 to +1.7 mV per cycle. The comparator sits after the swap, so every millivolt of its offset in a
+mismatch sample adds about 20 uV per cycle as well.
+
+We tried three ways to chop the comparator, swapping its inputs by the PN of the last p2 and decoding the
+decision with the same PN. With one latch open during p2, det_bit and the polarity logic changed at each PN
+change while the integrator was connected, and the feedback step differed by 25 mV between the two PN values.
+With a latch that changes as p2 falls, the input swap changed 0.3 ns before the decision, decisions came out
+wrong with the integrator at +190 and +280 mV, and the run took 3.8 CPU-minutes instead of 0.5. With the swap
+set during p2 and the decoding changed as p2 falls, the run at tt had not finished after 15 CPU-minutes and
+was stopped. None of them is kept. The next step is to find what stalls the last version, which has the right
+timing, or to raise the amplifier's gain by about 30 dB and bring the comparator's threshold to zero.
+
+With the feedback chopped and the bootstraps at scale 0.79, the offset is +650 uV at tt_1v20_27c, -60 uV at
+ss_1v08_0c, +179 uV at ss_1v08_85c and +1307 uV at ff_1v32_85c, and -11 to +863 uV in the four mismatch
+samples at tt (``signoff sim`` of detector_offset, extracted, commits 81b21bd and 285e350). For +16 steps,
+detector_sign counted +1 to +3 in all four samples at tt_1v20_27c and at ss_1v08_85c, the wrong sign, and
+detector_short_window counted +1 for both signs of 32 steps at both corners (``signoff sim`` at commit
+f5bd7aa, extracted). Those benches add 10 mV ahead of the swap, which the quiet-input offset bench does not.
+The leak can let part of it through, since the integrator's level then follows the running sum of PN times
+10 mV and the leak of that level need not cancel over a window. This is not measured yet.
 
 Output common mode followed the supply
 --------------------------------------
@@ -671,99 +757,11 @@ missed, as the fourth attempt left it, and the noise bench runs at the sign-off 
 tt_1v20_27c, ss_1v08_0c and ff_1v32_85c, one more than before at tt_1v20_27c. Run by hand at tt_1v20_27c, the
 first cycle after the ramp misses by 21.7 mV against 0.17 mV before, and by 3.6 mV with the 1500 um loads
 alone, so the loads' gate capacitance on vbp slows the bias start.
->>>>>>> helper-crossings
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-<<<<<<< HEAD
-     - Full scale
-     - 0.3 V per side
-     - 0.9 V per side
-   * - tt_1v20_27c
-     - -3.8 ps
-     - -4.3 ps
-     - -3.3 ps
-   * - ss_1v08_0c
-     - -6.5 ps
-     - +0.6 ps
-     - -2.3 ps
-   * - ss_1v08_85c
-     - -6.5 ps
-     - +9.6 ps
-     - -3.3 ps
-   * - ff_1v32_85c
-     - -3.4 ps
-     - -2.1 ps
-     - -4.3 ps
-
-A negative skew means that the detector samples first. The 0.3 V case at ss_1v08_85c has only 0.4 ps of
-margin, and the same scale cannot move it without pushing the full-scale cases toward -10 ps, so a further
-layout change that adds wiring to an input plate needs this table again.
-
-Detector offset after the PN swap (open)
-----------------------------------------
-
-The detector_offset bench runs the extracted detector with its own bootstraps and booster on a quiet input
-at vcm with no ratio error, so everything ahead of the PN swap is the same in each cycle. It splits each of
-32 integrator steps into the parts that follow this and the last cycle's PN, the decision, a known 4 mV
-calibration residue (which gives the residue-to-integrator gain) and the integrator's level. The mean of
-what is left is the offset at the residue scale. All figures below are ``signoff sim`` of that bench at
-tt_1v20_27c on the extracted detector.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Commit
-     - Offset
-     - Constant part
-     - Leak per cycle
-     - Integrator's mean level
-   * - c103ec5 (feedback through its own PN swap)
-     - -1069 uV
-     - -2.3 mV
-     - 1.8%
-     - -73 mV
-   * - 81b21bd (feedback polarity times PN)
-     - +650 uV
-     - -1.0 mV
-     - 2.1%
-     - -78 mV
-
-Two causes act after the swap. The feedback capacitor went through its own PN swap and then through the
-integrator's, so it reached the integrator unswapped, and so did all of its charge that does not follow
-the decision: switch charge, and its plates' wiring (19 and 22 fF once drawn) charged against a virtual
-ground that is not at vcm. The feedback polarity is now the decision times the PN of the coming p2 and the
-capacitor goes straight to the top plates, so that charge is chopped with the signal. The constant part fell
-from -2.3 to -1.0 mV.
-
-The second cause is a leak of about 2% of the integrator per cycle. The amplifier's input error, the
-integrator's level over its gain, is left on the 1.3 pF of top plates and lost at every reset. A DC sweep of
-titrim_det_ota alone at tt (schematic, run by hand) gave a differential gain of 295, or 49 dB, which with
-the top plates at 4.3 times the integrating capacitor accounts for the leak. The loop holds the integrator
-at the comparator's effective threshold, which the extracted detector puts near -75 mV, so the leak adds
-+1.3 to +1.7 mV per cycle. The comparator sits after the swap, so every millivolt of its offset in a
-mismatch sample adds about 20 uV per cycle as well.
-
-We tried three ways to chop the comparator, swapping its inputs by the PN of the last p2 and decoding the
-decision with the same PN. With one latch open during p2, det_bit and the polarity logic changed at each PN
-change while the integrator was connected, and the feedback step differed by 25 mV between the two PN values.
-With a latch that changes as p2 falls, the input swap changed 0.3 ns before the decision, decisions came out
-wrong with the integrator at +190 and +280 mV, and the run took 3.8 CPU-minutes instead of 0.5. With the swap
-set during p2 and the decoding changed as p2 falls, the run at tt had not finished after 15 CPU-minutes and
-was stopped. None of them is kept. The next step is to find what stalls the last version, which has the right
-timing, or to raise the amplifier's gain by about 30 dB and bring the comparator's threshold to zero.
-
-With the feedback chopped and the bootstraps at scale 0.79, the offset is +650 uV at tt_1v20_27c, -60 uV at
-ss_1v08_0c, +179 uV at ss_1v08_85c and +1307 uV at ff_1v32_85c, and -11 to +863 uV in the four mismatch
-samples at tt (``signoff sim`` of detector_offset, extracted, commits 81b21bd and 285e350). For +16 steps,
-detector_sign counted +1 to +3 in all four samples at tt_1v20_27c and at ss_1v08_85c, the wrong sign, and
-detector_short_window counted +1 for both signs of 32 steps at both corners (``signoff sim`` at commit
-f5bd7aa, extracted). Those benches add 10 mV ahead of the swap, which the quiet-input offset bench does not.
-The leak can let part of it through, since the integrator's level then follows the running sum of PN times
-10 mV and the leak of that level need not cancel over a window. This is not measured yet.
-=======
      - ota_gain
      - ota_pm
      - ota_gain_swing
@@ -835,4 +833,3 @@ The leak can let part of it through, since the integrator's level then follows t
      - 0.00055 %
      - 5.40 mV
      - not run
->>>>>>> helper-crossings
