@@ -833,3 +833,16 @@ alone, so the loads' gate capacitance on vbp slows the bias start.
      - 0.00055 %
      - 5.40 mV
      - not run
+
+OTA changes for the crossings taken out again
+---------------------------------------------
+
+The two OTA changes above met every OTA row at all eight corners, but they moved the skew bench's level case
+at ss_1v08_85c with 0.3 V per side from 9.6 ps to 37.0 ps (``signoff sim`` of frontend_skew on the merge of
+both, extracted detector). In that case the residue reaches -0.64 V differential, at the edge of the OTA's
+swing, and both fits lost accuracy there: the MDAC's fit residual rose from 0.00064 to 0.0014 and the
+detector's from 0.00016 to 0.00096, while the MDAC's fitted delay moved by -14 ps and the detector's by
++13 ps. The full-scale case at the same corner read 4.4 ps. We put the OTA back as it was, so the crossings
+misses of ota_gain_swing at ff_1v08_85c and out_cm at ss_1v32_0c stand again. The changes above are the
+way to mend them once we know why the level case moves, which a look at the detector's reading with the
+OTA at the edge of its swing should tell.
