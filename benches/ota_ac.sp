@@ -88,6 +88,8 @@ let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let adb = db(ac1.aol)
+* loop gain and phase for the datasheet's plot
+wrdata ota_loop.txt tdb tph
 meas ac beta_gbw_hz when tdb=0
 meas ac phase_at_ugf find tph at=beta_gbw_hz
 meas ac dc_gain_db find adb at=10
