@@ -40,7 +40,14 @@ interval is left out when fewer than a quarter of its cycles had D ≠ 0 or when
 full scale, so a short overload leaves out only the 128 cycles around it and the trim goes on. PN is
 balanced over every 32-cycle block from an interval start, the first block after reset included. Each code
 steers one unit of a bridge-coupled array of 127 cap_cmim units per side between C1 and C2, about 50 aF of
-effective capacitance, a ratio step of 0.01%.
+effective capacitance, a ratio step of 0.01%. The threshold of 32 at 4096-cycle windows comes from the
+model's study of the worst residual over many parts (``doc/model.rst``, "Step threshold").
+
+The trim over hundreds of thousands of conversions is judged by a numpy model of the stage and its loop
+(``model/titrim_model.py``), not by transistors. The model follows the logic exactly and takes every
+parameter from short block runs at the same corner: capacitor values from the netlist, the OTA's gain and
+bandwidth, the comparators' thresholds, the front-end skew and the detector's offsets, leak and feedback
+step from its own benches on the extracted layout. ``doc/model.rst`` describes it.
 
 Ports
 -----
