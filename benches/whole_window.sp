@@ -18,9 +18,8 @@ rim vim_src vinn 50
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ts_level)
 + i(vsup) i(vrp) i(vrn) i(vcmsrc) i(vbias) v(vdd_src) v(vrp_src) v(vrn_src) v(vcm_src)
-* xtrtol 20 in place of 7 gave the same code step and a feedback step within 1% in the near-Nyquist
-* window at tt, with 22% fewer time points; whole_run keeps 7, where it moved the residue error by 0.04 mV
-set xtrtol=20
+* xtrtol 20 stopped the window from code 96 at 3.3 us with a timestep too small at tt, so it stays at 7
+set xtrtol=7
 tran 0.1n 3.95u 0 0.5n
 wrdata whole_window.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ts_level)
 + v(vdd_src) i(vsup) i(vbias) v(vrp_src) i(vrp) v(vrn_src) i(vrn) v(vcm_src) i(vcmsrc)
