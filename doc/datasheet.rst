@@ -267,11 +267,12 @@ ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the sign-of
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once on commit dd38fea at four corners beyond the
-sign-off set: slow and cold at 1.32 V (ss_1v32_0c), fast and hot at 1.08 V (ff_1v08_85c), slow transistors
+``make crossings`` ran each block's shortest bench once at four corners beyond the sign-off set: slow and cold at 1.32 V (ss_1v32_0c), fast and hot at 1.08 V (ff_1v08_85c), slow transistors
 with best-case passives (ss_1v08_85c_bcs) and fast transistors with worst-case passives (ff_1v32_0c_wcs).
-The settle and clk_timing runs at ss_1v32_0c timed out there while the CI run shared the machine, and were
-run again alone on the same commit.
+The frontend_skew line comes from ``make crossings`` on commit 486d43e (extracted detector, its bootstraps at
+scale 0.79), and the other lines from the run on commit dd38fea, whose OTA, CMFB, detector amplifier and
+trim array are the ones of today. The ota_ac, cmfb_ac and settle lines were run again on commit c2cc307
+and read the same.
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +303,10 @@ run again alone on the same commit.
      - 0.00042 %, 2.9 mV
      - 0.00052 %, 4.0 mV
    * - frontend_skew: full scale, worst level
-     - **18.8 ps, 19.1 ps**
-     - **25.8 ps, 26.5 ps**
-     - **34.7 ps, 52.7 ps**
-     - **15.8 ps, 16.8 ps**
+     - 3.0 ps, 3.8 ps
+     - 4.6 ps, 5.7 ps
+     - 6.1 ps, 6.2 ps
+     - 3.4 ps, 2.8 ps
    * - comp_offset: nominal offsets
      - within 0.23 mV
      - within 0.23 mV
@@ -319,7 +320,9 @@ run again alone on the same commit.
 
 Bold figures miss their row. The OTA loses its gain at the top of the swing at fast, hot and 1.08 V, and
 the common-mode reference sits 17 mV off at slow, cold and 1.32 V. Both stand in the pending list under
-``crossings`` with the skew, which misses at every corner for the reason given above. clk_timing kept its
+``crossings``. A change of the OTA that mended both at all eight corners moved the skew bench's level case
+at ss_1v08_85c and was taken out again (``doc/design_notes.rst``, "OTA changes for the crossings taken out
+again"). clk_timing kept its
 order of edges at all four crossings, with p2 starting 1.0 to 2.2 ns after p1 falls.
 
 Whole-circuit cases
