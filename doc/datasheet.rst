@@ -268,7 +268,8 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench once at four corners beyond the sign-off set: slow and
-cold at 1.32 V (ss_1v32_0c), fast and hot at 1.08 V (ff_1v08_85c), slow transistors with best-case passives (ss_1v08_85c_bcs) and fast transistors with worst-case passives (ff_1v32_0c_wcs).
+cold at 1.32 V (ss_1v32_0c), fast and hot at 1.08 V (ff_1v08_85c), slow transistors with best-case
+passives (ss_1v08_85c_bcs) and fast transistors with worst-case passives (ff_1v32_0c_wcs).
 The frontend_skew line comes from ``make crossings`` on commit 486d43e (extracted detector, its bootstraps at
 scale 0.79), and the other lines from the run on commit dd38fea, whose OTA, CMFB, detector amplifier and
 trim array are the ones of today. The ota_ac, cmfb_ac and settle lines were run again on commit c2cc307
