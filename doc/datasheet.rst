@@ -271,9 +271,7 @@ Crossings
 cold at 1.32 V (ss_1v32_0c), fast and hot at 1.08 V (ff_1v08_85c), slow transistors with best-case
 passives (ss_1v08_85c_bcs) and fast transistors with worst-case passives (ff_1v32_0c_wcs).
 The frontend_skew line comes from ``make crossings`` on commit 486d43e (extracted detector, its bootstraps at
-scale 0.79), and the other lines from the run on commit dd38fea, whose OTA, CMFB, detector amplifier and
-trim array are the ones of today. The ota_ac, cmfb_ac and settle lines were run again on commit c2cc307
-and read the same.
+scale 0.79) and the other lines from the same target on commit c2cc307, which simulates the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +307,10 @@ and read the same.
      - 6.1 ps, 6.2 ps
      - 3.4 ps, 2.8 ps
    * - comp_offset: nominal offsets
-     - within 0.23 mV
-     - within 0.23 mV
-     - within 0.23 mV
-     - within 0.23 mV
+     - within 0.25 mV
+     - within 0.24 mV
+     - within 0.73 mV
+     - within 0.24 mV
    * - trim_step: step, range
      - 0.0100 %, 0.635 %
      - 0.0100 %, 0.633 %
