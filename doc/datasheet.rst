@@ -128,131 +128,16 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit dd38fea. Every
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit f4dd323. Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
-extracted layout (capacitance only) is simulated in every bench that holds it: detector, frontend_skew,
-whole_run and whole_window. The typical column is tt_1v20_27c, and the worst column is the worst over the
-row's corners, mismatch samples and cases. Each missed row stands in ``signoff/pending`` with its cause, and
-``doc/design_notes.rst`` tells what was tried.
+extracted layout (capacitance only) is simulated in every bench that holds it. The model rows come from the
+numpy model with each corner's block runs. The table has one line for each row of ``signoff/titrim.toml``
+and its locked part, and gives the worst figure over the row's corners, mismatch samples and cases, where
+it was taken, and where the figure comes from. ``make results-table`` writes it from the run's folders.
+Each missed row stands in ``signoff/pending`` with its cause, and ``doc/design_notes.rst`` tells what was
+tried.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Typical
-     - Worst
-     - Status
-   * - Residue settling after a full-scale step
-     - at most 0.01 %
-     - 0.00015 %
-     - 0.0023 % (ff_1v32_85c)
-     - met
-   * - Output common mode against vcm (project row)
-     - at most 10 mV
-     - 4.2 mV
-     - 7.1 mV (ff_1v32_85c)
-     - met
-   * - Start-up cycles to a residue within 1.2 mV (project row)
-     - at most 3
-     - 1
-     - 2 (ss and ff corners)
-     - met
-   * - OTA DC gain
-     - at least 80 dB
-     - 87.9 dB
-     - 81.8 dB (ff_1v32_85c)
-     - met
-   * - OTA phase margin, amplify-phase loop
-     - at least 60 deg
-     - 89.5 deg
-     - 80.3 deg (ff_1v32_85c)
-     - met
-   * - OTA gain out to 0.3 V per side (project row)
-     - at least 80 dB
-     - 86.7 dB
-     - 80.2 dB (ss_1v08_85c)
-     - met
-   * - OTA common-mode loop phase margin
-     - at least 45 deg
-     - 74.5 deg
-     - 71.4 deg (ff_1v32_85c)
-     - met
-   * - Offset sigma, +150 mV and -150 mV comparators
-     - at most 15 mV
-     - 5.90 and 5.41 mV
-     - 30 samples at tt
-     - met
-   * - Offset sigma, over-range comparators (project rows)
-     - at most 6 mV
-     - 3.87 and 3.44 mV
-     - 30 samples at tt
-     - met
-   * - Front-end skew, 4.9 MHz full scale (project row)
-     - at most 10 ps
-     - 21.5 ps
-     - 34.7 ps (ss_1v08_85c)
-     - missed
-   * - Front-end skew at 0.3 and 0.9 V per side (project row)
-     - at most 10 ps
-     - 21.1 and 22.1 ps
-     - 42.5 ps (ss_1v08_85c, 0.3 V)
-     - missed
-   * - Front-end skew, four mismatch samples (project row)
-     - at most 10 ps
-     - 18.6 to 21.0 ps
-     - tt
-     - missed
-   * - Detector sign, 16 steps in 128 cycles, 10 mV offset
-     - 1
-     - 0 in 3 of 8 runs
-     - 0 in 15 of 32 runs
-     - missed
-   * - Detector sign, 32 steps in one 32-cycle window (project row)
-     - 1
-     - 0 for +32
-     - 0 in 3 of 8 runs
-     - missed
-   * - Detector integrator loop phase margin
-     - at least 60 deg
-     - 91.0 deg
-     - 73.0 deg (ss_1v08_0c)
-     - met
-   * - Input-referred noise at 85 C (.noise estimate)
-     - at most 100 uV
-     - 117.7 uV
-     - 121.1 uV (ss corners)
-     - missed
-   * - Power
-     - at most 2.4 mW
-     - 1.84 mW
-     - tt only
-     - met
-   * - One 32-cycle trim window steps toward the match
-     - 1
-     - 1 from 32 and from 96
-     - tt only
-     - met
-   * - Whole-circuit residue error, full-scale input
-     - at most 1.2 mV
-     - 0.54 mV
-     - 0.62 mV (ff_1v32_85c)
-     - met
-   * - Logic bench failures, unknown outputs after reset
-     - 0
-     - 0, 0
-     - Icarus
-     - met
-   * - Logic routing violations, worst slack with 5% derate
-     - 0, at least 0 ns
-     - 0, 0.043 ns
-     - fast corner hold
-     - met
-   * - Residual ratio error after trim, model agreement
-     - 0.02 %, 10 %
-     - not measured
-     - 
-     - model not built
+.. include:: results_table.rst
 
 The drawn detector passes DRC with the kit's KLayout deck (zero errors) and matches its schematic in LVS
 (``signoff run signoff/titrim_detector.toml`` in the same CI run). Its area is 29,838 um2, and extraction
@@ -263,6 +148,24 @@ The whole-circuit residue error takes the input at an aperture delay fitted from
 -0.38 ns over the corners, which is a shift of the sampling clock and not an error. Taken at the p1e edge
 itself, the same runs read 2.08 mV at tt, 2.78 mV at ss_1v08_0c, 2.72 mV at ss_1v08_85c and 1.91 mV at
 ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the sign-off run's data).
+
+Curves
+------
+
+``make plots`` draws these from the folders of the same sign-off run, and each title names its bench,
+corner and netlist.
+
+.. image:: plots/ota_loop_tt.png
+
+.. image:: plots/settle_tt.png
+
+.. image:: plots/whole_run_tt.png
+
+.. image:: plots/model_agree_tt.png
+
+.. image:: plots/trim_convergence_tt.png
+
+.. image:: plots/titrim_detector_layout.png
 
 Crossings
 ---------
