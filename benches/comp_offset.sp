@@ -70,9 +70,9 @@ cwinp vinp 0 30f
 cwinn vinn 0 30f
 
 * KLU at reltol 1e-3 cuts the CPU of a sample from 64 to 38 s; offsets moved by at most 0.5 mV, two
-* steps of the search, in three samples against reltol 1e-4. trtol 20 then cut another 17% and moved the
-* offsets by at most 0.02 mV at tt
-.options klu reltol=1e-3 trtol=20
+* steps of the search, in three samples against reltol 1e-4. trtol 20 stopped two of the 30 samples with a
+* timestep too small on the latch clock, so the tolerance stays at its default
+.options klu reltol=1e-3
 
 xdut vinp vinn vrefp vrefn vcm p1 p1n p1e p1en lat latn d_hi d_lo ovr vdd 0 titrim_subadc
 * estimated load: swap decode and logic flip-flop inputs plus wiring
