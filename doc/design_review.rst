@@ -255,7 +255,7 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - KLU with reltol 1e-3 in the whole-circuit, comparator and skew benches (whole_run, comp_offset and
        frontend_skew checked against their figures at reltol 1e-4; whole_window's check did not finish),
        phase sources in place of the clock generator in the detector bench, fewer cycles in the skew
-       bench, a truncation tolerance (trtol) of 20 in the detector and comparator benches and
+       bench, a truncation tolerance (trtol) of 20 in the detector bench and
        KLU in the start-up bench, each checked against its own figures, and the logic flow on two threads.
      - ``.ci/run`` prints each bench's CPU time and the total. The budget is still missed (359
        CPU-minutes, pending ``ci_cpu``), most of it in the 40 detector runs on the extracted layout.
