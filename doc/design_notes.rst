@@ -846,3 +846,13 @@ detector's from 0.00016 to 0.00096, while the MDAC's fitted delay moved by -14 p
 misses of ota_gain_swing at ff_1v08_85c and out_cm at ss_1v32_0c stand again. The changes above are the
 way to mend them once we know why the level case moves, which a look at the detector's reading with the
 OTA at the edge of its swing should tell.
+
+Comparator search stopped at a looser truncation tolerance
+----------------------------------------------------------
+
+With ``trtol=20`` in ``benches/comp_offset.sp`` two of the 30 mismatch samples at tt_1v20_27c (3 and 29)
+stopped at about 5 ns with a timestep too small on the latch clock, so the four offset rows had no value
+(sign-off run of ``.ci/run`` in a fresh clone of commit f4dd323). A single sample had read the same offsets
+within 0.02 mV at 17% less CPU. The deck is back at the default tolerance, with which all 30 samples run
+(``signoff sim``, 30 samples at tt). The whole-window bench had failed the same way at trtol 20 from code 96
+before that run, and stays at 7 too.
