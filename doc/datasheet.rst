@@ -140,14 +140,16 @@ tried.
 .. include:: results_table.rst
 
 The drawn detector passes DRC with the kit's KLayout deck (zero errors) and matches its schematic in LVS
-(``signoff run signoff/titrim_detector.toml`` in the same CI run). Its area is 29,838 um2, and extraction
-adds 1,815 fF of wiring. Its own configuration has no row yet, because the row meant for it, the detector's
-offset after the PN swap, has no bench.
+(``signoff run signoff/titrim_detector.toml`` in the same CI run). Its area is 28,660 um2, and extraction
+adds 1,725 fF of wiring. Its own configuration holds the two detector offset rows, which are missed. They
+also count as on the schematic there, because the bench drives the drawn detector through its bootstraps
+and release booster, which are not drawn yet.
 
 The whole-circuit residue error takes the input at an aperture delay fitted from the p1e edge, -0.26 to
 -0.38 ns over the corners, which is a shift of the sampling clock and not an error. Taken at the p1e edge
-itself, the same runs read 2.08 mV at tt, 2.78 mV at ss_1v08_0c, 2.72 mV at ss_1v08_85c and 1.91 mV at
-ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the sign-off run's data).
+itself, the same runs read 2.07 mV at tt, 2.77 mV at ss_1v08_0c, 2.71 mV at ss_1v08_85c and 1.91 mV at
+ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the data of the sign-off run of commit
+f4dd323, whose whole_run netlist and deck are the same).
 
 Curves
 ------
