@@ -128,7 +128,7 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit f4dd323. Every
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 5bc21f9. Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
 extracted layout (capacitance only) is simulated in every bench that holds it. The model rows come from the
 numpy model with each corner's block runs. The table has one line for each row of ``signoff/titrim.toml``
@@ -148,8 +148,7 @@ and release booster, which are not drawn yet.
 The whole-circuit residue error takes the input at an aperture delay fitted from the p1e edge, -0.26 to
 -0.38 ns over the corners, which is a shift of the sampling clock and not an error. Taken at the p1e edge
 itself, the same runs read 2.07 mV at tt, 2.77 mV at ss_1v08_0c, 2.71 mV at ss_1v08_85c and 1.91 mV at
-ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the data of the sign-off run of commit
-f4dd323, whose whole_run netlist and deck are the same).
+ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the sign-off run's data).
 
 Curves
 ------
@@ -266,9 +265,11 @@ the code alone as the logic intends.
 CPU cost of CI
 --------------
 
-``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice. In the run above CI
-took 359 CPU-minutes and 3,214 s on 8 cores, against a budget of 200 CPU-minutes. The detector bench took
-187 of them in 40 runs, whole_window 47, frontend_skew 29, whole_run 26, startup 19, comp_offset 17, the
-logic flow 12 and settle 10. The whole-circuit, skew and comparator benches run KLU at reltol 1e-3, each
-checked at tt against reltol 1e-4 on its own figures (whole_window's check at reltol 1e-4 did not finish in
-its 60 minutes and stands on whole_run's).
+``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice and the command benches'
+own records. In the run above CI took 214 CPU-minutes and 1,863 s on 8 cores, against a budget of 200
+CPU-minutes, so a 2-core machine would need a little under two hours. The 40 detector runs on the extracted
+layout took 85 of them, frontend_skew 31, whole_window 29, whole_run 15, model_trim 13, comp_offset 12,
+settle 7, the logic flow 6 and detector_offset 6. The whole-circuit, skew, comparator and start-up benches
+run KLU at reltol 1e-3 except where a row needs 1e-4 (the skew bench's level cases), each checked against
+its own figures. The detector deck also runs a truncation tolerance of 20, which kept every count at 21 to
+25% less CPU. The same tolerance stopped runs in the comparator and whole-window decks and is not used there.

@@ -28,28 +28,32 @@ are too long for transistors, with every parameter taken from block runs at the 
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit dd38fea
-(`signoff run signoff/titrim.toml`). Every block is simulated from its schematic with estimated wire loads,
-except the polarity detector, whose extracted layout is simulated wherever it appears. The worst value is
-taken over the row's corners, mismatch samples and cases. No row has been signed off, and the design is
-open. The [datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` every miss with its cause.
+The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit 5bc21f9
+(`signoff run` on both configurations). Every block is simulated from its schematic with estimated wire
+loads, except the polarity detector, whose extracted layout is simulated wherever it appears. The model rows
+come from the numpy model with each corner's block runs. The worst value is taken over the row's corners,
+mismatch samples and cases. No row has been signed off, and the design is open. The
+[datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` every miss with its cause.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | Residue settling in 45 ns (settle) | at most 0.01 % | 0.0023 % (ff_1v32_85c) | met |
 | OTA gain, phase margin, gain out to 0.3 V per side | 80 dB, 60 deg, 80 dB | 81.8 dB, 80.3 deg, 80.2 dB | met |
+| Front-end skew, full scale, levels, mismatch (project rows) | at most 10 ps | 6.5, 9.6, 6.6 ps | met |
 | Whole circuit, one 32-cycle window steps toward the match (main_window) | 1 | 1 from codes 32 and 96 (tt) | met |
-| Whole circuit, residue error over a full-scale input (main_run) | at most 1.2 mV | 0.62 mV (ff_1v32_85c) | met |
+| Whole circuit, residue error over a full-scale input (main_run) | at most 1.2 mV | 0.60 mV (ff_1v32_85c) | met |
 | Power at typical | at most 2.4 mW | 1.84 mW | met |
-| Front-end skew, detector against C1 and C2 (project rows) | at most 10 ps | 17 to 42 ps | missed |
-| Detector sign, 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | 0 in 15 of 32 runs | missed |
+| Detector sign, 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | wrong in 14 of 32 runs | missed |
+| Detector offset after the PN swap (drawn detector's own rows) | at most 5 uV | 1313 uV (ff_1v32_85c) | missed |
 | Input-referred noise at 85 C (.noise estimate) | at most 100 uV | 121 uV (ss corners) | missed |
-| Trim residual and model agreement | 0.02 %, 10 % | not measured in that run | first model figures in [the model notes](doc/model.rst) |
+| Trim residual after 400,000 conversions (model) | at most 0.02 % | 1.11 % (ff_1v32_85c) | missed |
+| Model against the extracted detector (model_agree) | at most 10 % | 33 % | missed |
+
+The trim rows follow from the detector's offset after the PN swap, which is hundreds of times its budget.
+Its cause is known, the integrator's leak through a 49 dB amplifier while the loop holds it near the
+comparator's threshold, and `doc/design_notes.rst` records what was tried.
 
 ![whole_run at tt](doc/plots/whole_run_tt.png)
-
-The plot comes from `doc/plots/plot_whole_run.py` on the whole_run result at tt_1v20_27c of that sign-off
-run (schematic, with the extracted detector).
 
 ## Running it
 
