@@ -53,16 +53,16 @@ First review of the plan
      - The first 16 chips of each 32-cycle block come from a 15-bit LFSR and the next 16 are their
        complements, so every aligned block holds 16 of each and the period is 32 x 32767 cycles.
      - ctrl_bench checks every aligned block at each win_sel and that PN does not repeat within 4096
-       cycles. The detector case with a 32-cycle window and 10 mV is not built yet (pending
-       ``short_window_case``).
+       cycles. The detector row detector_short_window runs a 32-cycle window with 10 mV ahead of the
+       swap, and it is missed by the offset after the swap of finding 15.
    * - 5
      - An input beyond full scale corrupts the trim
      - A +3 dB echo clips the residue at 1.08 V by 0.4 V, 16 times the feedback step.
      - Ultrasound overload is routine
-     - Two more comparators flag an input beyond full scale (port ovr), and a window with any flagged
-       cycle leaves the code alone.
-     - ctrl_bench runs over-range and idle windows, and model_trim runs over-range bursts. The over-range
-       case of the whole circuit is not built yet (pending ``overrange_case``).
+     - Two more comparators flag an input beyond full scale (port ovr), and a guard interval with any
+       flagged cycle adds nothing to the count.
+     - ctrl_bench runs over-range and idle windows, model_trim runs over-range bursts, and the whole
+       circuit's over-range window (``make cases``) holds the code with 10 flagged cycles.
    * - 6
      - Noise budget left out the summing-node parasitic and the second stage
      - kT(C1 + C2 + Cp) gives 78 uV at ff_1v32_85c, and the second stage adds about kT/CL.
