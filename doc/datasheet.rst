@@ -130,7 +130,10 @@ Results
 
 All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 5bc21f9. Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
-extracted layout (capacitance only) is simulated in every bench that holds it. The model rows come from the
+extracted layout (capacitance only) is simulated in its own benches (detector, detector_offset,
+frontend_skew) and in the model's block runs. The whole-circuit benches (whole_run, whole_window, startup and
+the two cases below) simulate its schematic, because they list the top level ``titrim``, and a listed parent
+hides its child's layout. The model rows come from the
 numpy model with each corner's block runs. The table has one line for each row of ``signoff/titrim.toml``
 and its locked part, and gives the worst figure over the row's corners, mismatch samples and cases, where
 it was taken, and where the figure comes from. ``make results-table`` writes it from the run's folders.
@@ -232,8 +235,9 @@ Whole-circuit cases
 -------------------
 
 Two more 32-cycle trim windows of the whole circuit run outside CI, each from trim code 32, because each is a
-40-cycle run of the whole stage. ``make cases`` runs both at tt_1v20_27c on the schematic with the extracted
-detector (``cases/titrim_cases.toml``), and ``benches/case_window.py`` reads them. The figures below come
+40-cycle run of the whole stage. ``make cases`` runs both at tt_1v20_27c on the schematic, the detector's
+too, as in the other whole-circuit benches (``cases/titrim_cases.toml``), and ``benches/case_window.py``
+reads them. The figures below come
 from that run on commit 84aba2a.
 
 .. list-table::

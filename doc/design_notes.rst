@@ -856,3 +856,14 @@ stopped at about 5 ns with a timestep too small on the latch clock, so the four 
 within 0.02 mV at 17% less CPU. The deck is back at the default tolerance, with which all 30 samples run
 (``signoff sim``, 30 samples at tt). The whole-window bench had failed the same way at trtol 20 from code 96
 before that run, and stays at 7 too.
+
+Whole-circuit benches simulated the detector's schematic
+--------------------------------------------------------
+
+The datasheet and README said that every bench holding the detector simulated its extracted layout. The
+netlists of the sign-off run of commit 5bc21f9 show otherwise for whole_run, whole_window and startup, and
+for the two whole-circuit cases: their decks instantiate the top level ``titrim``, which the configuration
+lists as a cell, and a listed parent brings its children's schematics with it. Only the detector's own
+benches (detector, detector_offset, frontend_skew) and the model's block runs hold its extraction, which
+``doc/results_table.py`` now reads off each run's netlist. The documents say so. Simulating the extraction
+in the whole circuit too would take ``titrim`` off the cell list and an ``.include`` of it in those decks.

@@ -20,7 +20,7 @@ Every sampling capacitor group has its own bootstrapped switch from the input pi
 and every top plate is released to vcm by NMOS switches whose gates a clock booster lifts to about vcm + vdd.
 The detector's network is a scaled copy of the MDAC's, so that both take the input at the same instant. The
 OTA is reset by shorts in p1 and stays off the summing nodes while they sample. The polarity detector is drawn
-in Magic (below), and every bench that contains it simulates its extracted layout. A numpy model of the stage
+in Magic (below), and its own benches simulate its extracted layout. A numpy model of the stage
 and its trim loop (`model/titrim_model.py`, described in [doc/model.rst](doc/model.rst)) carries the rows that
 are too long for transistors, with every parameter taken from block runs at the same corner.
 
@@ -30,7 +30,9 @@ are too long for transistors, with every parameter taken from block runs at the 
 
 The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit 5bc21f9
 (`signoff run` on both configurations). Every block is simulated from its schematic with estimated wire
-loads, except the polarity detector, whose extracted layout is simulated wherever it appears. The model rows
+loads. The polarity detector's extracted layout is simulated in its own benches (detector, detector_offset,
+frontend_skew) and in the model's block runs; the whole-circuit benches use its schematic, because they list
+the top level `titrim`, which hides its child's layout. The model rows
 come from the numpy model with each corner's block runs. The worst value is taken over the row's corners,
 mismatch samples and cases. No row has been signed off, and the design is open. The
 [datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` every miss with its cause.
