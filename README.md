@@ -31,9 +31,9 @@ are too long for transistors, with every parameter taken from block runs at the 
 The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit 5bc21f9
 (`signoff run` on both configurations). Every block is simulated from its schematic with estimated wire
 loads. The polarity detector's extracted layout is simulated in its own benches (detector, detector_offset,
-frontend_skew) and in the model's block runs; the whole-circuit benches use its schematic, because they list
-the top level `titrim`, which hides its child's layout. The model rows
-come from the numpy model with each corner's block runs. The worst value is taken over the row's corners,
+frontend_skew) and in the model's block runs. The whole-circuit benches use its schematic, because they
+list the top level `titrim`, which hides its child's layout. The model rows come from the numpy model with
+each corner's block runs. The worst value is taken over the row's corners,
 mismatch samples and cases. No row has been signed off, and the design is open. The
 [datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` every miss with its cause.
 
@@ -52,7 +52,7 @@ mismatch samples and cases. No row has been signed off, and the design is open. 
 | Model against the extracted detector (model_agree) | at most 10 % | 33 % | missed |
 
 The trim rows follow from the detector's offset after the PN swap, which is hundreds of times its budget.
-Its cause is known, the integrator's leak through a 49 dB amplifier while the loop holds it near the
+We traced it to the integrator's leak through a 49 dB amplifier while the loop holds it near the
 comparator's threshold, and `doc/design_notes.rst` records what was tried.
 
 ![whole_run at tt](doc/plots/whole_run_tt.png)
