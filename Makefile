@@ -83,7 +83,7 @@ results-table:
 # The datasheet's curves, from the run folders that signoff run signoff/titrim.toml leaves in build/signoff/titrim
 RUNS ?= build/signoff/titrim/spec
 
-plots:
+plots: layout-plot
 	$(PYTHON) doc/plots/plot_ota_loop.py $(RUNS)/ota_ac/tt_1v20_27c doc/plots/ota_loop_tt.png \
 		"ota_ac, tt_1v20_27c, schematic: amplify-phase loop gain"
 	$(PYTHON) doc/plots/plot_settle.py $(RUNS)/settle/tt_1v20_27c doc/plots/settle_tt.png \
@@ -94,7 +94,6 @@ plots:
 		doc/plots/model_agree_tt.png "model_agree, tt_1v20_27c, extracted detector against the model"
 	$(PYTHON) doc/plots/plot_trim_convergence.py $(RUNS)/model_trim/tt_1v20_27c doc/plots/trim_convergence_tt.png \
 		"model_trim, tt_1v20_27c, model with the corner's block runs (extracted detector)"
-	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/titrim_detector.gds doc/plots/titrim_detector_layout.png
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -107,7 +106,7 @@ build/layout/titrim_detector.gds: layout/titrim_detector.tcl cells/titrim_detect
 		|| (tail -20 build/titrim_detector.magic.log; exit 1)
 	test -s $@
 
-# The committed picture is remade by hand after a layout change
+# The layout picture, also drawn by make plots
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/titrim_detector.gds doc/plots/titrim_detector_layout.png
 
