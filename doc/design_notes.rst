@@ -867,3 +867,14 @@ lists as a cell, and a listed parent brings its children's schematics with it. O
 benches (detector, detector_offset, frontend_skew) and the model's block runs hold its extraction, which
 ``doc/results_table.py`` now reads off each run's netlist. The documents say so. Simulating the extraction
 in the whole circuit too would take ``titrim`` off the cell list and an ``.include`` of it in those decks.
+
+Model agreement ran a drifted copy of the detector bench
+--------------------------------------------------------
+
+model_agree first ran its own copy of ``benches/detector.sp`` with more vectors saved. Within the same day
+the copy still had the detector's bootstraps at scale 0.66 while the detector bench had moved to 0.79, so
+the two judged different front ends. model_agree now runs ``benches/detector.sp`` itself, which saves the
+held input, D, PN and p2 for it, and one script finds the window reset for the three detector measurements.
+A split of the capacitor reader then left model_agree asking for C1, which its detector-only netlist does
+not hold (``signoff sim`` of model_agree at tt stopped with a KeyError), and it now reads the trim
+capacitors only where the netlist has them.
