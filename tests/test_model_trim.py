@@ -243,3 +243,32 @@ def test_trim_values_alone():
     values = model_trim.capacitor_values(geometry, figures, order)
     assert "detector_unit" not in values
     assert values["bridge"] == pytest.approx(1.5e-3 * 2.1e-6 ** 2)
+
+
+def test_range_mode_prints_the_array_range(tmp_path, monkeypatch, capsys):
+    (tmp_path / "netlist.spice").write_text(netlist())
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "netlist.spice")):
+        monkeypatch.setenv(name, str(value))
+
+    def capacitors(deck, folder, name, figures):
+        order = model_trim.geometry_order(model_trim.trim_geometry(netlist()))
+        return {f"cap{index}": 1.5e-3 * pair[0] * pair[1] for index, pair in enumerate(order)}
+
+    monkeypatch.setattr(spice_run, "run", capacitors)
+    model_trim.main(["--range"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    geometry = model_trim.trim_geometry(netlist())
+    order = model_trim.geometry_order(geometry)
+    values = model_trim.capacitor_values(geometry, capacitors(None, None, None, None), order)
+    stage = model.Stage(**values)
+    assert float(printed["trim_range_pct"]) == pytest.approx(100 * model.trim_range(stage), rel=1e-4)
+    assert 0.5 < float(printed["trim_range_pct"]) < 0.8
+
+
+def test_range_mode_without_a_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(RuntimeError, match="SIGNOFF_NETLIST"):
+        model_trim.main(["--range"])
