@@ -257,6 +257,6 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
        phase sources in place of the clock generator in the detector bench, fewer cycles in the skew
        bench, a truncation tolerance (trtol) of 20 in the detector bench and
        KLU in the start-up bench, each checked against its own figures, and the logic flow on two threads.
-     - ``.ci/run`` prints each bench's CPU time and the total. The budget is still missed (214
-       CPU-minutes in the sign-off run of commit 5bc21f9, pending ``ci_cpu``), 85 of them in the 40
-       detector runs on the extracted layout.
+     - ``.ci/run`` prints each bench's CPU time and the total: 194 CPU-minutes in the run of commit
+       7e187a1 and 214 in that of 5bc21f9, so the budget is met only within the spread between runs. The
+       40 detector runs on the extracted layout take 74 to 85 of them.
