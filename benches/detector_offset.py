@@ -78,15 +78,37 @@ def fit_steps(readings, least_steps=24):
         raise ValueError(f"residue-to-integrator gain of {gain:.3g}: the integrator does not follow the residue")
     residual = steps - basis @ coefficients
     drift = steps - ahead * pn - last * last_pn - feedback * decision - gain * calibration
+    levels = readings["integrator"][:-1]
     return {
         "steps": steps.size,
         "gain": float(gain),
         "offset": float(np.mean(drift) / gain),
+        "constant": float(np.mean(drift - leak * levels) / gain),
+        "level": float(np.mean(levels)),
+        "threshold": comparator_threshold(levels, decision),
         "ahead": float(ahead / gain),
         "feedback_step": float(abs(feedback / gain)),
         "leak": float(-leak),
         "residual": float(np.sqrt(np.mean(residual ** 2)) / abs(gain)),
     }
+
+
+def comparator_threshold(levels, decisions):
+    """Integrator level at which the comparator's decisions change sign, from the levels it decided on.
+
+    The threshold is the middle of the range that misclassifies the fewest decisions, so a decision that
+    noise turned the other way moves it little.
+    """
+    above, below = levels[decisions > 0], levels[decisions < 0]
+    if above.size == 0 or below.size == 0:
+        raise ValueError("the comparator decided one way only, so its threshold is not seen")
+    edges = np.unique(levels)
+    candidates = np.concatenate([[edges[0] - 1.0], 0.5 * (edges[1:] + edges[:-1]), [edges[-1] + 1.0]])
+    wrong = np.array([np.sum(below > t) + np.sum(above < t) for t in candidates])
+    best = candidates[wrong == wrong.min()]
+    if best[0] < edges[0] or best[-1] > edges[-1]:
+        raise ValueError("the comparator's decisions do not follow the integrator's level")
+    return float(0.5 * (best[0] + best[-1]))
 
 
 def main():
@@ -101,6 +123,9 @@ def main():
     print(f"fit_residual_uv = {1e6 * result['residual']:.4g}")
     print(f"ahead_of_swap_uv = {1e6 * result['ahead']:.4g}")
     print(f"leak_percent = {1e2 * result['leak']:.4g}")
+    print(f"constant_uv = {1e6 * result['constant']:.4g}")
+    print(f"mean_level_mv = {1e3 * result['level']:.4g}")
+    print(f"threshold_mv = {1e3 * result['threshold']:.4g}")
     print(f"offset_signed_uv = {1e6 * result['offset']:.4g}")
     print(f"offset_uv = {1e6 * abs(result['offset']):.4g}")
 

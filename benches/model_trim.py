@@ -176,10 +176,14 @@ def detector_runs(root, header, netlist, folder, geometry):
     values["detector_loop_gain"] = 10 ** (loop["loop_dc_db"] / 20)
     spice_run.run(block_deck(root, "detector_offset", header, netlist, folder), folder, "block_detector_offset", [])
     # the model needs the offset's sign, which offset_uv, the row's figure, leaves out
+    # The model leaks its own integrator and decides at the measured threshold, so it takes the constant
+    # part of the offset, without the leak at the level where the bench's loop held the integrator.
     offset = spice_run.post(DETECTOR_OFFSET_SCRIPT, folder, root, "block_detector_offset_post",
-                            ["offset_signed_uv", "ahead_of_swap_uv"])
-    values["offset_after"] = 1e-6 * offset["offset_signed_uv"]
+                            ["constant_uv", "ahead_of_swap_uv", "leak_percent", "threshold_mv"])
+    values["offset_after"] = 1e-6 * offset["constant_uv"]
     values["offset_before"] = 1e-6 * offset["ahead_of_swap_uv"]
+    values["detector_leak"] = 1e-2 * offset["leak_percent"]
+    values["comparator_threshold"] = 1e-3 * offset["threshold_mv"]
     return values
 
 
@@ -343,8 +347,10 @@ def main(argv=None):
             json.dump(values, handle, indent=1)
         print(f"ota_gain_db = {results['ota']['dc_gain_db']:.5g}")
         print(f"skew_signed_ps = {1e12 * values['skew']:.5g}")
-        print(f"detector_offset_uv = {1e6 * values['offset_after']:.5g}")
+        print(f"detector_constant_uv = {1e6 * values['offset_after']:.5g}")
         print(f"detector_ahead_of_swap_uv = {1e6 * values['offset_before']:.5g}")
+        print(f"detector_leak_pct = {100 * values['detector_leak']:.5g}")
+        print(f"detector_threshold_mv = {1e3 * values['comparator_threshold']:.5g}")
     stage = model.Stage(**values)
     print(f"trim_step_pct = {100 * model.trim_step(stage):.5g}")
     print(f"trim_range_pct = {100 * model.trim_range(stage):.5g}")

@@ -18,9 +18,12 @@ The detector takes its own sample of the input, later than C1 and C2 by the meas
 Vres - 2·Vin + D·Vref on its 300 fF units, each with its own mismatch draw (1% over the square root of
 the area in um2). Its kT/C noise, an offset ahead of the PN swap and an offset after it are added, and
 the integrator input is PN times the first three plus the fourth. The integrator is reset at every
-interval start, its first feedback is forced positive, and it leaks a share 1/(1 + T) of its state in
-each cycle, T being its amplifier's loop gain. The feedback step counts the flying capacitor and the
-charge that its plates' wiring capacitance to ground carries, since both empty into the top plates.
+interval start, its first feedback is forced positive, and it leaks the share of its state in each cycle
+that the offset bench measures. Its comparator decides at the threshold that the same bench sees, so the
+model's loop holds its integrator where the drawn detector's does, and the leak acts at that level. The
+offset after the swap that the model adds is therefore the constant part of the bench's figure, without
+the leak at the bench's level. The feedback step counts the flying capacitor and the charge that its
+plates' wiring capacitance to ground carries, since both empty into the top plates.
 
 The logic follows ``rtl/titrim_ctrl.sv``. PN comes from the same LFSR and half-block registers, balanced
 from reset. Each 128-cycle guard interval (the whole window for 32 and 128 cycles) adds 1 plus the sum
@@ -46,9 +49,10 @@ Every parameter comes from a run at the corner of the bench:
      - ``comp_offset``
    * - Sampling skew of the detector against C1 and C2
      - ``frontend_skew`` with a 4.9 MHz full-scale sine
-   * - Detector loop gain
+   * - Detector loop gain, which scales the integrator's gain
      - ``det_ota_ac``
-   * - Detector offsets after and ahead of the PN swap, with their signs
+   * - Detector offsets after and ahead of the PN swap with their signs, the integrator's leak per cycle and
+       the comparator's threshold
      - ``detector_offset`` and its measurement script
 
 Two values are not simulated. The comparators' noise is taken as 1 mV rms, since ngspice devices are

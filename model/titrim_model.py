@@ -38,6 +38,8 @@ class Stage:
     detector_feedback_parasitic: float = 0.0
     detector_top_parasitic: float = 0.09e-12
     detector_loop_gain: float = 1e4
+    detector_leak: float = None
+    comparator_threshold: float = 0.0
     skew: float = 0.0
     offset_before: float = 0.0
     offset_after: float = 0.0
@@ -65,7 +67,9 @@ class Stage:
 
     @property
     def integrator_leak(self):
-        """Share of the integrator's state lost in each cycle through its amplifier's finite loop gain."""
+        """Share of the integrator's state lost in each cycle, as measured, or else from its loop gain."""
+        if self.detector_leak is not None:
+            return self.detector_leak
         return 1.0 / (1.0 + self.detector_loop_gain)
 
     @property
@@ -225,8 +229,8 @@ def integrate(stage, inputs, comparator_noise, feedback=None):
     """Incremental first-order modulator over one interval along the last axis.
 
     The integrator starts at zero, leaks a share of its state in each cycle, and its first feedback is
-    forced positive. Without feedback given, each
-    later feedback is the sign of the integrator after the cycle before, as its comparator decides it;
+    forced positive. Without feedback given, each later feedback is the sign of the integrator after the
+    cycle before less the comparator's threshold, as its comparator decides it;
     with feedback given (the same shape as inputs), that sequence is used instead. Returns the integrator
     after each cycle and the comparator's decisions.
     """
@@ -242,7 +246,7 @@ def integrate(stage, inputs, comparator_noise, feedback=None):
             present = feedback[..., n]
         state = keep * state + gain * (inputs[..., n] - step * present)
         trace[..., n] = state
-        decisions[..., n] = state + comparator_noise[..., n] > 0.0
+        decisions[..., n] = state + comparator_noise[..., n] > stage.comparator_threshold
         present = np.where(decisions[..., n], 1.0, -1.0)
     return trace, decisions
 

@@ -68,6 +68,8 @@ def test_main_prints_magnitude_and_sign(tmp_path, monkeypatch, capsys):
     assert figures["feedback_step_mv"] == pytest.approx(80.0, rel=1e-4)
     assert figures["residue_gain"] == pytest.approx(0.5, rel=1e-4)
     assert figures["fit_residual_uv"] < 0.01
+    assert figures["constant_uv"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["threshold_mv"] == pytest.approx(-70.0, abs=10.0)
 
 
 def test_no_calibration_input_fails():
@@ -112,3 +114,41 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     np.savetxt(tmp_path / "detector_offset.txt", np.ones((10, 5)))
     with pytest.raises(ValueError):
         run_main(monkeypatch, tmp_path, capsys)
+
+
+def test_threshold_and_constant_part():
+    data, level = synthetic(50e-6, leak=0.02)
+    result = detector_offset.fit_steps(detector_offset.cycle_readings(data))
+    # the synthetic comparator flips at -70 mV; the nearest levels on either side bound the estimate
+    levels = level[3:35]
+    above, below = levels[levels > -0.07], levels[levels <= -0.07]
+    assert below.max() < result["threshold"] < above.min()
+    assert result["threshold"] == pytest.approx(-0.07, abs=0.01)
+    pn = np.where(np.array(PN) > 0, 1.0, -1.0)
+    assert result["constant"] == pytest.approx(50e-6 + 0.4e-3 * np.mean(pn[4:36] * pn[3:35]), abs=1e-9)
+    assert result["level"] == pytest.approx(np.mean(levels), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_in_both_orders(order):
+    levels = np.array([-0.2, -0.1, 0.05, 0.1, 0.3])[::order]
+    decisions = np.where(levels > 0.0, 1.0, -1.0)
+    assert detector_offset.comparator_threshold(levels, decisions) == pytest.approx(-0.025)
+
+
+def test_threshold_keeps_to_the_majority():
+    levels = np.array([-0.3, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2])
+    decisions = np.array([-1.0, -1.0, 1.0, -1.0, 1.0, 1.0, 1.0])
+    # one decision against its neighbours costs one either way, so the middle of that range is taken
+    assert -0.15 < detector_offset.comparator_threshold(levels, decisions) < 0.05
+
+
+def test_threshold_needs_both_decisions():
+    with pytest.raises(ValueError, match="one way"):
+        detector_offset.comparator_threshold(np.array([0.1, 0.2]), np.array([1.0, 1.0]))
+
+
+def test_threshold_against_the_level_fails():
+    levels = np.array([-0.2, -0.1, 0.1, 0.2])
+    with pytest.raises(ValueError, match="follow"):
+        detector_offset.comparator_threshold(levels, np.where(levels > 0.0, -1.0, 1.0))

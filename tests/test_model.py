@@ -150,6 +150,24 @@ def test_leak_follows_the_loop_gain():
     assert trace[0] == pytest.approx(first * np.array([1.0, 0.98, 0.98 ** 2]))
 
 
+def test_measured_leak_takes_the_place_of_the_loop_gain():
+    stage = ideal_stage(detector_loop_gain=49.0, detector_leak=0.005)
+    inputs = np.zeros((1, 2))
+    trace, _ = model.integrate(stage, inputs, np.zeros_like(inputs), np.array([[1.0, 0.0]]))
+    assert trace[0, 1] == pytest.approx(0.995 * trace[0, 0])
+
+
+@pytest.mark.parametrize("threshold", [-0.05, 0.05])
+def test_comparator_decides_at_its_threshold(threshold):
+    stage = ideal_stage(detector_loop_gain=1e12, comparator_threshold=threshold)
+    inputs = np.zeros((1, 256))
+    trace, decisions = model.integrate(stage, inputs, np.zeros_like(inputs))
+    assert np.all(decisions == (trace > threshold))
+    # a loop with no input holds its integrator about its comparator's threshold
+    assert np.mean(trace[0, 16:]) == pytest.approx(threshold, abs=0.5 * stage.feedback_step)
+    assert abs(np.mean(trace[0, 16:]) - threshold) < abs(np.mean(trace[0, 16:]) + threshold)
+
+
 def test_given_feedback_is_followed():
     stage = ideal_stage(detector_loop_gain=1e12)
     inputs = np.zeros((1, 4))
