@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import frontend_skew  # noqa: E402
+import noise_total  # noqa: E402
 import spice_run  # noqa: E402
 import titrim_model as model  # noqa: E402
 
@@ -203,6 +204,8 @@ def block_runs(folder, header, netlist, root):
         results["comparators"] = spice_run.run(block_deck(root, "comp_offset", header, netlist, folder), folder,
                                                "block_comp_offset", ["offset_hi_mv", "offset_lo_mv",
                                                                      "offset_ovr_hi_mv", "offset_ovr_lo_mv"])
+        results["noise"] = spice_run.run(block_deck(root, "noise", header, netlist, folder), folder, "block_noise",
+                                         list(noise_total.PARTS))
     except BaseException:
         skew_run.kill()
         skew_run.wait()
@@ -233,6 +236,8 @@ def stage_figures(results, environment):
         "overrange_hi": 0.625 + 1e-3 * comparators["offset_ovr_hi_mv"],
         "overrange_lo": -0.625 + 1e-3 * comparators["offset_ovr_lo_mv"],
         "comparator_noise": COMPARATOR_NOISE,
+        "sampled_noise": 1e-6 * results["noise"]["sampled_uv"],
+        "amplify_noise": 1e-6 * noise_total.total(results["noise"])[0],
         "skew": results["skew"]["skew"],
         "temperature": float(environment["SIGNOFF_TEMP"]) + 273.15,
     })

@@ -8,11 +8,13 @@ vectorised over parts and start errors, and only the detector's integrator is st
 How the model works
 -------------------
 
-In each conversion the sub-ADC compares the sampled input with its two thresholds, the swap bit is
+In each conversion the stage samples the input with the noise that the noise bench gives for its sample,
+the sub-ADC compares that sample with its two thresholds, the swap bit is
 S = PN·D for D = ±1 and +1 for D = 0, and the residue follows the exact flip-around ratio. With S = +1, C2
 is in feedback and the residue is (1 + C1/C2)·Vin - (C1/C2)·D·Vref, which is 2·Vin - D·Vref +
-δ·(Vin - D·Vref) to first order. The OTA's finite loop gain and its settling scale the residue, and the
-output clips at the specification's swing.
+δ·(Vin - D·Vref) to first order. The OTA's finite loop gain and its settling scale the residue, the
+amplify phase adds its own noise at twice its input-referred value, and the output clips at the
+specification's swing.
 
 The detector takes its own sample of the input, later than C1 and C2 by the measured skew, and forms
 Vres - 2·Vin + D·Vref on its 300 fF units, each with its own mismatch draw (1% over the square root of
@@ -47,6 +49,8 @@ Every parameter comes from a run at the corner of the bench:
      - ``ota_ac`` (DC gain, beta·GBW over the open-loop unity-gain frequency)
    * - Comparator thresholds and over-range thresholds
      - ``comp_offset``
+   * - Noise of the stage's sample and of its amplify phase, input-referred
+     - ``noise`` (the worse of its two amplify-phase cases)
    * - Sampling skew of the detector against C1 and C2
      - ``frontend_skew`` with a 4.9 MHz full-scale sine
    * - Detector loop gain, which scales the integrator's gain

@@ -32,6 +32,8 @@ class Stage:
     overrange_hi: float = 0.625
     overrange_lo: float = -0.625
     comparator_noise: float = 1e-3
+    sampled_noise: float = None
+    amplify_noise: float = 0.0
     detector_unit: float = 300e-15
     detector_integrating: float = 300e-15
     detector_feedback: float = 9e-15
@@ -74,7 +76,9 @@ class Stage:
 
     @property
     def stage_noise(self):
-        """kT/C of the stage's own sample, differential, at the input."""
+        """Noise of the stage's own sample at the input, as simulated, or else kT/C."""
+        if self.sampled_noise is not None:
+            return self.sampled_noise
         return np.sqrt(2.0 * BOLTZMANN * self.temperature / (self.c1 + self.c2 + self.summing_parasitic))
 
     @property
@@ -366,7 +370,7 @@ def simulate(stage, logic, signal, starts, seeds, conversions, window_select=3, 
         sampled = vin + stage.stage_noise * noise.standard_normal(vin.shape)
         d, over = sub_adc(stage, sampled, stage.comparator_noise * noise.standard_normal(vin.shape))
         s = swap(pn, d)
-        vres = residue(stage, sampled, d, s, ratio)
+        vres = residue(stage, sampled, d, s, ratio) + 2.0 * stage.amplify_noise * noise.standard_normal(vin.shape)
 
         # detector
         vin_detector = vin + stage.skew * slope

@@ -150,6 +150,11 @@ def test_leak_follows_the_loop_gain():
     assert trace[0] == pytest.approx(first * np.array([1.0, 0.98, 0.98 ** 2]))
 
 
+def test_simulated_sample_noise_takes_the_place_of_kt_over_c():
+    assert model.Stage().stage_noise == pytest.approx(np.sqrt(2 * model.BOLTZMANN * 300.15 / 2.2e-12))
+    assert model.Stage(sampled_noise=70e-6).stage_noise == pytest.approx(70e-6)
+
+
 def test_measured_leak_takes_the_place_of_the_loop_gain():
     stage = ideal_stage(detector_loop_gain=49.0, detector_leak=0.005)
     inputs = np.zeros((1, 2))
@@ -223,3 +228,13 @@ def test_conversions_to_the_target():
     run = model.Run(np.zeros(errors.shape, dtype=int), errors, 4096)
     assert model.conversions_to(run, 2e-4) == 2 * 4096
     assert model.conversions_to(model.Run(run.codes, errors[:, :2], 4096), 2e-4) is None
+
+
+def test_amplify_noise_reaches_the_detector():
+    logic = model.Logic(128, {32: 1, 128: 1, 1024: 2, 4096: 4})
+    signal = model.Sine(0.6, [1.07e6], [0.3])
+    quiet = model.simulate(model.Stage(offset_before=10e-3), logic, signal, [0.003], [1], 10 * 4096)
+    noisy = model.simulate(model.Stage(offset_before=10e-3, amplify_noise=20e-3), logic, signal, [0.003], [1],
+                           10 * 4096)
+    assert quiet.codes[0, -1] < 64 - 5
+    assert not np.array_equal(quiet.codes, noisy.codes)

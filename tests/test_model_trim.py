@@ -108,6 +108,7 @@ def block_results(offset_hi_mv=5.0, beta_gbw_mhz=80.0, ugf_mhz=160.0):
             "ota": {"dc_gain_db": 80.0, "beta_gbw_mhz": beta_gbw_mhz, "ugf_mhz": ugf_mhz, "pm_deg": 80.0},
             "comparators": {"offset_hi_mv": offset_hi_mv, "offset_lo_mv": -3.0, "offset_ovr_hi_mv": 1.0,
                             "offset_ovr_lo_mv": 2.0},
+            "noise": {"sampled_uv": 70.0, "amplify_zero_uv": 90.0, "amplify_high_uv": 95.0},
             "skew": {"skew": -12e-12}}
 
 
@@ -122,6 +123,9 @@ def test_stage_figures_from_block_runs():
     assert values["skew"] == pytest.approx(-12e-12)
     assert values["temperature"] == pytest.approx(358.15)
     assert values["vref"] == pytest.approx(0.6)
+    # the worse amplify-phase case, and the sampled part as simulated
+    assert values["amplify_noise"] == pytest.approx(95e-6)
+    assert values["sampled_noise"] == pytest.approx(70e-6)
     model.Stage(**values)
 
 
