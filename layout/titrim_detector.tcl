@@ -288,13 +288,14 @@ foreach group [list $comparator_pmos $comparator_nmos] {
 set comparator_column [expr {2.0 * $comparator_axis - [lindex $columns 0]}]
 set columns [lsort -real [concat $columns $comparator_column]]
 
-# Comparator risers by slot offset from column 0, mirrored in its own column
 # Comparator risers, {left right offset}, by slot offset from column 0 and
 # mirrored in the comparator's column. The vss shields keep the decision
-# lines off the latch.
+# lines off the latch and off the amplifier's input risers next door, where
+# 0.5 fF from det_bit to one input gave a step that followed the decision
+# ahead of the PN swap. A shield follows the decision line on its side.
 set comparator_risers {
-    {det_n det_bit -1.5} {vss vss -0.9} {cmp_a cmp_b -0.3} {cmp_x cmp_y 0.3}
-    {cmp_p cmp_q 0.9}
+    {vss vss -1.5} {det_n det_bit -0.9} {vss vss -0.3} {cmp_a cmp_b 0.3}
+    {cmp_x cmp_y 0.9} {cmp_p cmp_q 1.5}
 }
 set comparator_channels {0 3}
 
@@ -558,7 +559,7 @@ for {set c 0} {$c < [llength $mos_rows] + [llength $cap_rows]} {incr c} {
 set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb
     cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n ao1 ao2 dlat}
 set shielded {y1 y2 x1 x2 cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n dlat}
-set balanced {{y1 y2} {x1 x2} {fa fb} {tp tn} {ao1 ao2} {ao1b ao2b}}
+set balanced {{y1 y2} {x1 x2} {fa fb} {ao1 ao2} {ao1b ao2b}}
 
 # Risers take the free slot nearest the middle of their terminals
 set slots {}
@@ -583,15 +584,23 @@ foreach o $column_slots {
         lset slots $i 1 [concat [lindex $slots $i 1] [list $comparator_channels]]
     }
 }
+proc channel_range {n} {
+    set cs [dict get $::channels_of $n]
+    list [tcl::mathfunc::min {*}$cs] [tcl::mathfunc::max {*}$cs]
+}
 foreach r $comparator_risers {
     lassign $r left right o
     set left_x [expr {[lindex $columns 0] + $o}]
     set right_x [expr {$comparator_column - $o}]
-    if {$left eq "vss"} {
-        lappend shields [list $left_x {*}$comparator_channels] [list $right_x {*}$comparator_channels]
-    } else {
-        dict set riser_x $left $left_x
-        dict set riser_x $right $right_x
+    foreach n [list $left $right] x [list $left_x $right_x] line {det_n det_bit} {
+        set reach [channel_range [expr {$n eq "vss" ? $line : $n}]]
+        if {$n eq "vss"} {
+            lappend shields [list $x {*}$reach]
+        } else {
+            dict set riser_x $n $x
+        }
+        set i [lsearch -exact -real -index 0 $slots $x]
+        lset slots $i 1 [concat [lindex $slots $i 1] [list $reach]]
     }
 }
 
