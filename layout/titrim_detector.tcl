@@ -558,7 +558,7 @@ for {set c 0} {$c < [llength $mos_rows] + [llength $cap_rows]} {incr c} {
 # same reason.
 set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb
     cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n ao1 ao2 dlat}
-set shielded {y1 y2 x1 x2 cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n dlat}
+set shielded {y1 y2 x1 x2 ao1b ao2b cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n dlat}
 set balanced {{y1 y2} {x1 x2} {fa fb} {ao1 ao2} {ao1b ao2b}}
 
 # Risers take the free slot nearest the middle of their terminals
@@ -617,6 +617,9 @@ foreach n [lsort [dict keys $channels_of]] {
     for {set i $reach} {$i < [llength $slots] - $reach} {incr i} {
         lassign [lindex $slots $i] x used clear
         set free [expr {$clear || !$reach || $c2 <= [llength $mos_rows]}]
+        foreach j [list [expr {$i - $reach}] [expr {$i + $reach}]] {
+            if {abs([lindex $slots $j 0] - $x) > 0.7} {set free 0}
+        }
         for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
             foreach span [lindex $slots $j 1] {
                 if {$c1 <= [lindex $span 1] && $c2 >= [lindex $span 0]} {set free 0}
