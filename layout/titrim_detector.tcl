@@ -617,8 +617,10 @@ foreach n [lsort [dict keys $channels_of]] {
     for {set i $reach} {$i < [llength $slots] - $reach} {incr i} {
         lassign [lindex $slots $i] x used clear
         set free [expr {$clear || !$reach || $c2 <= [llength $mos_rows]}]
-        foreach j [list [expr {$i - $reach}] [expr {$i + $reach}]] {
-            if {abs([lindex $slots $j 0] - $x) > 0.7} {set free 0}
+        if {$n in $shielded} {
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {abs([lindex $slots $j 0] - $x) > 0.7} {set free 0}
+            }
         }
         for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
             foreach span [lindex $slots $j 1] {
