@@ -555,10 +555,20 @@ for {set c 0} {$c < [llength $mos_rows] + [llength $cap_rows]} {incr c} {
 # risers climb into the capacitor array they take only the middle slots of a
 # column, which pass between the plates rather than under them, and each
 # capacitor row's channel runs in the gap above the row below it for the
-# same reason.
+# same reason. The comparator's nodes, its clock, its decision lines and the
+# amplifier's outputs are quiet too.
 set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb
     cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n ao1 ao2 dlat}
+
+# Shielded nets also get vss on the empty tracks on both sides and in the
+# slots beside their riser, which therefore keeps off the edge of a column.
+# The comparator decides while the integrator's outputs float, and an empty
+# track still left it tens of millivolts off zero. The feedback plates and
+# summing nodes stay unshielded, since vss on them adds to the feedback step
+# and the summing-node load.
 set shielded {y1 y2 x1 x2 ao1b ao2b cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n dlat}
+
+# The shorter track of a balanced pair is drawn as long as its partner
 set balanced {{y1 y2} {x1 x2} {fa fb} {ao1 ao2} {ao1b ao2b}}
 
 # Risers take the free slot nearest the middle of their terminals
@@ -726,7 +736,7 @@ dict for {c list} $span {
     }
 }
 
-# Shields: vss on the empty track above each quiet net and in the shield slots
+# Shields
 set ground [dict get $riser_x vss]
 dict for {c list} $span {
     set quiet_spans {}
