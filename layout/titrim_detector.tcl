@@ -349,7 +349,7 @@ set mos_rows [subst {
         {sy4p    4.0  0.13 1 ao2b    pn     y1}
         {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
         {sryp    2.0  0.13 1 y1      wrst_n y2}
-        {srx1p   1.0  0.13 1 x1      wrst_n vcm}
+        {srx1p   1.0  0.13 1 vcm     wrst_n x1}
         {srx2p   1.0  0.13 1 x2      wrst_n vcm}
         {sx1p    4.0  0.13 1 w1      p2_n   x1}
         {sx2p    4.0  0.13 1 w2      p2_n   x2}
@@ -395,7 +395,7 @@ set mos_rows [subst {
         {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
         {sy2n    2.0  0.13 1 ao2b    pn     y2}
         {sry     1.0  0.13 1 y1      wrst   y2}
-        {srx1    0.5  0.13 1 x1      wrst   vcm}
+        {srx1    0.5  0.13 1 vcm     wrst   x1}
         {srx2    0.5  0.13 1 x2      wrst   vcm}
         {sx1     2.0  0.13 1 w1      p2     x1}
         {sx2     2.0  0.13 1 w2      p2     x2}
