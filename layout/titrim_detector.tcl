@@ -583,6 +583,7 @@ foreach c $columns {
     foreach o $column_slots {lappend slots [list [expr {$c + $o}] $used [expr {abs($o) < 0.5}]]}
     incr i
 }
+# A slot that is never free keeps the last column from neighbouring the spare slots
 lappend slots [list 1e9 {{0 99}} 0]
 for {set i 0} {$i < 60} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {} 1]}
 
