@@ -878,3 +878,29 @@ held input, D, PN and p2 for it, and one script finds the window reset for the t
 A split of the capacitor reader then left model_agree asking for C1, which its detector-only netlist does
 not hold (``signoff sim`` of model_agree at tt stopped with a KeyError), and it now reads the trim
 capacitors only where the netlist has them.
+
+Drawn comparator decided at -68 mV
+----------------------------------
+
+In the detector_offset bench the extracted detector's loop held its integrator between about -140 and
+-55 mV, and the comparator decided as if its threshold were -68 mV, against about 0 mV on the schematic
+(``signoff sim`` at tt_1v20_27c, commit 15aed81). The comparator latches 0.3 ns after p2 falls, while y1 and
+y2 float and the amplifier outputs still move, and its layout was not symmetric. It shared rows and a riser
+column with the amplifier, so ao1 and ao2 ran beside its internal nodes (up to 6.8 fF to one latch input).
+det_bit ran next to the latch node of one side for about 60 um (13.2 fF), every drain strip sat on the same
+side, and y2 carried 7 fF more to ground than y1.
+
+The comparator is now drawn mirror-symmetric about its own axis, in rows of its own, with a vss track on
+each side of its internal nodes, the decision lines, the clock, y1, y2, x1, x2 and the amplifier's switch
+nodes, and the shorter track of each pair drawn as long as its partner. The extracted threshold is now
+-4.0 to +1.4 mV at tt and within about 20 mV of zero at the other corners, where the loop's levels leave a
+wide bracket. The offset after the swap changed from +653, -61, +183 and +1313 uV per cycle to -266, +593,
++202 and +311 uV (tt, ss_1v08_0c, ss_1v08_85c, ff_1v32_85c), extracted, commit 0b519ff, ``signoff sim``.
+The shields raise the area from 28,660 to 34,022 um2.
+
+The offset that remains is the integrator's leak acting on its mean level. With its first feedback forced
+positive, the modulator's integrator sits about half a feedback step below its threshold on average, and
+that is what makes a window's count the exact sign of its input. So the leak alone gives an offset of about
+leak times half a step, 1.5% of 45 mV at tt, whatever the threshold. Reaching 5 uV per cycle needs a leak
+near 0.01%, that is about 80 dB of integrator loop gain, or roughly 94 dB from the amplifier with the top
+plates' 1.3 pF against 300 fF of integrating capacitance.
