@@ -900,7 +900,7 @@ The shields raise the area from 28,660 to 34,022 um2.
 
 The offset that remains is the integrator's leak acting on its mean level. With its first feedback forced
 positive, the modulator's integrator sits about half a feedback step below its threshold on average, and
-that is what makes a window's count the exact sign of its input. So the leak alone gives an offset of about
-leak times half a step, 1.5% of 45 mV at tt, whatever the threshold. Reaching 5 uV per cycle needs a leak
+that is what makes a window's count the exact sign of its input. So even with the threshold at zero the
+leak gives an offset of about leak times half a step, 1.5% of 45 mV at tt. Reaching 5 uV per cycle needs a leak
 near 0.01%, that is about 80 dB of integrator loop gain, or roughly 94 dB from the amplifier with the top
 plates' 1.3 pF against 300 fF of integrating capacitance.
