@@ -904,3 +904,47 @@ that is what makes a window's count the exact sign of its input. So even with th
 leak gives an offset of about leak times half a step, 1.5% of 45 mV at tt. Reaching 5 uV per cycle needs a leak
 near 0.01%, that is about 80 dB of integrator loop gain, or roughly 94 dB from the amplifier with the top
 plates' 1.3 pF against 300 fF of integrating capacitance.
+
+Regulated cascodes in the detector amplifier (not kept)
+-------------------------------------------------------
+
+To cut the leak we gave titrim_det_ota regulated cascodes: a single-device booster on each PMOS and NMOS
+cascode, with a replica branch whose devices sit at the voltages of the devices they copy. On the schematic
+its DC gain rose from 47 to 53 dB to 80 to 93 dB over the corners with at least 70 degrees of margin, and the
+output common mode came within 11 mV of vcm (det_ota_ac, ``signoff sim``, branch det-ota-gain, commit
+03af950). detector_offset on the schematic fell from 39.9 to 0.28 uV per cycle at tt_1v20_27c and to 1.6 uV
+at ss_1v08_85c, but read 13.8 uV at ff_1v32_85c and 38.5 uV at ss_1v08_0c, where the leak stayed at 1.9%.
+
+It did not work in the detector. Both ends of the amplifier float in p1, so with 90 dB it ran to a rail in
+every p1 and during the window reset, and the detector bench stopped with a time step too small at 3.54 us.
+In p2 the folding node dropped, the PMOS booster drove its cascode gate to vdd and shut the cascode off, and
+the booster could pull back only through its 0.5 uA load, so the amplifier stayed stuck for most of the
+phase. Unity-gain feedback in p1 (transmission gates from each output to the input of its own side) and four
+and three times the booster loads let the 32-cycle detector runs finish, but cut the gain at ss_1v08_0c to
+59 dB, and detector_offset ran past the 30-minute limit at tt and ss_1v08_0c (branch det-reset, commit
+22541e8, schematic). Drawn into the layout (branch det-draw), the first amplifier read -252 uV per cycle
+at tt after extraction, in about 420 CPU-seconds against 45 for the present one. The cells stay as they
+were. A booster clamp or a p1 reset of the booster outputs would keep the small loads and the gain, and is
+the next thing to try.
+
+Constant offset from the integrator's swap nodes
+------------------------------------------------
+
+With the comparator drawn symmetric, the offset after the swap in detector_offset is mostly a constant
+part, -410, +583, +77 and -418 uV per cycle at tt, ss_1v08_0c, ss_1v08_85c and ff_1v32_85c, with the leak at
+the loop's level adding the rest (extracted, commit 59825c3, ``signoff sim``). We found its source at tt by
+editing copies of the extracted netlist and rerunning the bench deck by hand. Removing the 97 extracted
+capacitances that touch w1, w2, ai1 and ai2 took the constant part to +50 uV, while removing those on x, y or
+the amplifier outputs left it between -270 and -310 uV. w2 carries 46 fF and w1 38 fF, mostly to ground.
+Adding 8 fF from w1 to ground took the constant part to -31 uV at tt, +226 at ss_1v08_0c, +77 at
+ss_1v08_85c and -136 at ff_1v32_85c, and 3 fF more on ai1 moved it by about 235 uV.
+
+w1 and w2 lie after the input swap, between the swap and the p2 gates to x. When p2 falls, the p2 gates on
+both sides of the swap open together, and the share of their channel charge that leaves through the top
+plates, which are reset in p1, depends on the capacitance of each node. That charge is in the integrator's
+frame, so it is not chopped. Opening the x gates 0.5 ns after the others, by a delayed p2 in the netlist
+copy, took the constant part from -410 to -171 uV. About 50 uV per femtofarad of imbalance is far more than
+a drawn pair can be held to, and device mismatch alone spreads the offset by 40 uV sigma (four samples at
+tt). Meeting 5 uV per cycle needs the integrator to stop depending on these charges, for example with a
+second chopper around the amplifier that keeps the swap nodes in its chopped frame, or with the top plates
+released only after the integrator side has opened.
