@@ -922,9 +922,10 @@ the booster could pull back only through its 0.5 uA load, so the amplifier staye
 phase. Unity-gain feedback in p1 (transmission gates from each output to the input of its own side) and four
 and three times the booster loads let the 32-cycle detector runs finish, but cut the gain at ss_1v08_0c to
 59 dB, and detector_offset ran past the 30-minute limit at tt and ss_1v08_0c (branch det-reset, commit
-22541e8, schematic). Drawn into the layout (branch det-draw), the first amplifier read -252 uV per cycle
-at tt after extraction, in about 420 CPU-seconds against 45 for the present one. The cells stay as they
-were. A booster clamp or a p1 reset of the booster outputs would keep the small loads and the gain, and is
+22541e8, schematic). Drawn into the layout (branch det-draw, commit f5a0a35, DRC clean, LVS matched), the
+first amplifier leaked less than 0.14% per cycle at tt and ss_1v08_85c after extraction, but read -359,
++566 and -168 uV per cycle at tt, ss_1v08_0c and ss_1v08_85c, nearly all of it the constant part of the
+next entry, and its ff_1v32_85c run had not finished after 28 minutes. The cells stay as they were. A booster clamp or a p1 reset of the booster outputs would keep the small loads and the gain, and is
 the next thing to try.
 
 Constant offset from the integrator's swap nodes
