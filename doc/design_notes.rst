@@ -949,3 +949,23 @@ a drawn pair can be held to, and device mismatch alone spreads the offset by 40 
 tt). Meeting 5 uV per cycle needs the integrator to stop depending on these charges, for example with a
 second chopper around the amplifier that keeps the swap nodes in its chopped frame, or with the top plates
 released only after the integrator side has opened.
+
+Noise, fifth attempt: a class-AB pull-up (not kept)
+---------------------------------------------------
+
+Following the fourth attempt, we gave the OTA's second stage a class-AB pull-up. A 60/0.3 um PMOS boost sits
+beside each second-stage load, its gate coupled from the first-stage output through 1 pF that is reset to a
+reference in p1, with 1 Mohm to that reference for a DC level. 6 pF sit between the outputs and Cc is 5 pF.
+The boost supplies the rising side's current while the stage slews, which the class-A load could not. The
+noise row was met at every corner, 93.8, 94.4, 94.4 and 97.5 uV at tt_1v20_27c, ss_1v08_0c, ss_1v08_85c and
+ff_1v32_85c, for about 23 uA more supply current. Settling, gain, phase margin and the common-mode loop held
+(schematic, ``signoff sim``, branch ota-class-ab-start, commit 6b82dda).
+
+Two rows broke at ss_1v08_0c. The output common mode read 10.53 mV against 10 mV, still climbing over the
+judged cycles, and ota_gain_swing kept only 0.02 dB at ss_1v08_85c. The front-end skew bench also read
+12.2 ps at ss_1v08_85c at 0.9 V per side in the first version. There the boost gates lag the supply ramp and
+pull both outputs up while the loads are still unbiased, so the common-mode loop is 80 to 130 mV from settled
+at the first judged sample. Opening the boost sources until a bias-ready detector releases them, and a 10 uA
+reference for the boost gates, which had drifted by 110 mV over 700 ns at 2 uA, brought that case to 9.1 ps.
+The cells stay as they were. What is left is to hold the output common mode at ss_1v08_0c with the boost,
+whose quiescent current follows the reference only loosely, for example with a replica that includes it.
