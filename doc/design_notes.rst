@@ -898,6 +898,16 @@ wide bracket. The offset after the swap changed from +653, -61, +183 and +1313 u
 +202 and +311 uV (tt, ss_1v08_0c, ss_1v08_85c, ff_1v32_85c), extracted, commit 0b519ff, ``signoff sim``.
 The shields raise the area from 28,660 to 34,022 um2.
 
+This layout is taken out again, and the detector is drawn as before. In a run of ``.ci/run`` on commit
+30ec4f4 it moved the front-end skew at ss_1v08_0c from 6.5, 0.6 and 2.3 ps to -10.2, -11.2 and -13.1 ps
+(full scale, 0.3 V and 0.9 V per side, the detector now sampling first), so frontend_skew and
+frontend_skew_levels were missed there. Its top plate and residue and DAC plates carry 4 to 8 fF more
+wiring. The bootstrap scale cannot take it back, since at 0.86 every corner moved further and the 0.3 V
+case at ss_1v08_85c already sat at +5.8 ps against -8.2 ps at 0.9 V. The detector bench also took 129
+CPU-minutes against 74, since a comparator whose threshold sits at zero often decides on a few millivolts
+and regenerates slowly. detector_sign was wrong in 9 of 32 runs instead of 14. The layout stays on branch
+det-layout-symmetry for a redraw that keeps the input plates' wiring.
+
 The offset that remains is the integrator's leak acting on its mean level. With its first feedback forced
 positive, the modulator's integrator sits about half a feedback step below its threshold on average, and
 that is what makes a window's count the exact sign of its input. So even with the threshold at zero the

@@ -180,10 +180,7 @@ proc place_row {row type devices x y} {
     set dx [expr {$x + $::ring_margin + 0.3}]
     foreach d $devices {
         lassign $d name w l nf drain gate source joined
-        if {[dict exists $::start_at $name]} {
-            set dx [dict get $::start_at $name]
-            block_columns $dx [device_width $l $nf] $row
-        } elseif {$joined eq "joined"} {
+        if {$joined eq "joined"} {
             block_columns $dx [device_width $l $nf] $row
         } else {
             set dx [clear_of_columns $dx [device_width $l $nf]]
@@ -235,75 +232,11 @@ proc cap {name w top bottom cx cy row} {
     }
 }
 
-# Comparator, drawn mirror-symmetric about its own axis between riser
-# column 0 and a column of its own on the far side, which carry its risers
-# in mirrored slots. The devices right of the axis list their drain and
-# source swapped, so that every strip faces its mirror image. Both rows are
-# centred on the axis and joined, so no riser column opens inside them.
-set comparator_pmos {
-    {cmp_p_inva   1.12 0.13 1 cmp_a    cmp_x   vdd}
-    {cmp_p_setn_a 1.12 0.13 1 cmp_setn cmp_a   vdd      joined}
-    {cmp_p_setn_b 1.12 0.13 1 det_n    det_bit cmp_setn joined}
-    {cmp_p9       0.5  0.13 1 cmp_p    dlat    vdd      joined}
-    {cmp_p7       0.5  0.13 1 cmp_x    dlat    vdd      joined}
-    {cmp_p5       1.0  0.2  1 cmp_x    cmp_y   vdd      joined}
-    {cmp_p6       1.0  0.2  1 vdd      cmp_x   cmp_y    joined}
-    {cmp_p8       0.5  0.13 1 vdd      dlat    cmp_y    joined}
-    {cmp_p10      0.5  0.13 1 vdd      dlat    cmp_q    joined}
-    {cmp_p_setp_b 1.12 0.13 1 cmp_setp det_n   det_bit  joined}
-    {cmp_p_setp_a 1.12 0.13 1 vdd      cmp_b   cmp_setp joined}
-    {cmp_p_invb   1.12 0.13 1 vdd      cmp_y   cmp_b    joined}
-}
-set comparator_nmos {
-    {cmp_n_inva   0.74 0.13 1 cmp_a    cmp_x   vss}
-    {cmp_n_setn_a 0.74 0.13 1 det_n    cmp_a   vss      joined}
-    {cmp_n_setn_b 0.74 0.13 1 det_n    det_bit vss      joined}
-    {cmp_n3       1.0  0.2  1 cmp_x    cmp_y   cmp_p    joined}
-    {cmp_n1a      1.5  0.3  1 cmp_p    y2      cmp_tail joined}
-    {cmp_n2a      1.5  0.3  1 cmp_q    y1      cmp_tail joined}
-    {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss      joined}
-    {cmp_n1b      1.5  0.3  1 cmp_tail y2      cmp_p    joined}
-    {cmp_n2b      1.5  0.3  1 cmp_tail y1      cmp_q    joined}
-    {cmp_n4       1.0  0.2  1 cmp_q    cmp_x   cmp_y    joined}
-    {cmp_n_setp_b 0.74 0.13 1 vss      det_n   det_bit  joined}
-    {cmp_n_setp_a 0.74 0.13 1 vss      cmp_b   det_bit  joined}
-    {cmp_n_invb   0.74 0.13 1 vss      cmp_y   cmp_b    joined}
-}
-
-proc group_width {devices} {
-    set width [expr {-$::device_gap}]
-    foreach d $devices {
-        set width [expr {$width + [device_width [lindex $d 2] [lindex $d 3]] + $::device_gap}]
-    }
-    return $width
-}
-
-set comparator_x [expr {[lindex $columns 0] + $column_halfwidth}]
-set comparator_width [expr {max([group_width $comparator_pmos], [group_width $comparator_nmos])}]
-set comparator_axis [expr {$comparator_x + $comparator_width / 2.0}]
-set start_at [dict create]
-foreach group [list $comparator_pmos $comparator_nmos] {
-    dict set start_at [lindex $group 0 0] [expr {$comparator_axis - [group_width $group] / 2.0}]
-}
-set comparator_column [expr {2.0 * $comparator_axis - [lindex $columns 0]}]
-set columns [lsort -real [concat $columns $comparator_column]]
-
-# Comparator risers, {left right offset}, by slot offset from column 0 and
-# mirrored in the comparator's column. The vss shields keep the decision
-# lines off the latch and off the amplifier's input risers next door, where
-# 0.5 fF from det_bit to one input gave a step that followed the decision
-# ahead of the PN swap. A shield follows the decision line on its side.
-set comparator_risers {
-    {vss vss -1.5} {det_n det_bit -0.9} {vss vss -0.3} {cmp_a cmp_b 0.3}
-    {cmp_x cmp_y 0.9} {cmp_p cmp_q 1.5}
-}
-set comparator_channels {0 3}
-
 # Devices, one list per row from the bottom up, {name w l nf drain gate
 # source ?joined?} with w per finger. Paired devices sit side by side in
 # mirrored order. The input pairs are split into units placed ABBA, joined so
 # that no riser column opens between them.
-set mos_rows [subst {
+set mos_rows {
     {nmos {
         {ota_nn  4.0  1.0  2 ota_vbn  ota_vbn  vss}
         {ota_ncb 2.0  1.0  1 ota_vcasp ota_vbn vss}
@@ -318,7 +251,19 @@ set mos_rows [subst {
         {ota_k2a 0.6  3.0  1 ota_sinkp ao1    vss}
         {ota_ncn 0.5  2.0  1 ota_vcasn ota_vcasn vss}
     }}
-    {pmos {[concat $comparator_pmos {
+    {pmos {
+        {cmp_p_inva   1.12 0.13 1 cmp_a   cmp_x    vdd}
+        {cmp_p_setn_a 1.12 0.13 1 cmp_setn cmp_a   vdd}
+        {cmp_p_setn_b 1.12 0.13 1 det_n   det_bit  cmp_setn}
+        {cmp_p9       0.5  0.13 1 cmp_p   dlat     vdd}
+        {cmp_p7       0.5  0.13 1 cmp_x   dlat     vdd}
+        {cmp_p5       1.0  0.2  1 cmp_x   cmp_y    vdd}
+        {cmp_p6       1.0  0.2  1 cmp_y   cmp_x    vdd}
+        {cmp_p8       0.5  0.13 1 cmp_y   dlat     vdd}
+        {cmp_p10      0.5  0.13 1 cmp_q   dlat     vdd}
+        {cmp_p_setp_b 1.12 0.13 1 det_bit det_n    cmp_setp}
+        {cmp_p_setp_a 1.12 0.13 1 cmp_setp cmp_b   vdd}
+        {cmp_p_invb   1.12 0.13 1 cmp_b   cmp_y    vdd}
         {ota_mb  4.0  1.0  1 ibias    ibias    vdd}
         {ota_pn  4.0  1.0  1 ota_vbn  ibias    vdd}
         {ota_pcn 1.0  1.0  1 ota_vcasn ibias   vdd}
@@ -328,8 +273,21 @@ set mos_rows [subst {
         {ota_pcb 2.0  4.0  1 ota_vcasp ota_vcasp vdd}
         {ota_pc2 6.0  0.5  2 ao1      ota_vcasp ota_foldp}
         {ota_s2  5.0  1.0  4 ota_foldp ota_vbp vdd}
-    }]}}
-    {nmos {[concat $comparator_nmos {
+    }}
+    {nmos {
+        {cmp_n_inva   0.74 0.13 1 cmp_a   cmp_x    vss}
+        {cmp_n_setn_a 0.74 0.13 1 det_n   cmp_a    vss}
+        {cmp_n_setn_b 0.74 0.13 1 det_n   det_bit  vss}
+        {cmp_n3       1.0  0.2  1 cmp_x   cmp_y    cmp_p}
+        {cmp_n1a      1.5  0.3  1 cmp_p   y2       cmp_tail}
+        {cmp_n2a      1.5  0.3  1 cmp_q   y1       cmp_tail joined}
+        {cmp_n0       2.0  0.13 1 cmp_tail dlat    vss joined}
+        {cmp_n2b      1.5  0.3  1 cmp_q   y1       cmp_tail joined}
+        {cmp_n1b      1.5  0.3  1 cmp_p   y2       cmp_tail joined}
+        {cmp_n4       1.0  0.2  1 cmp_y   cmp_x    cmp_q}
+        {cmp_n_setp_b 0.74 0.13 1 det_bit det_n    vss}
+        {cmp_n_setp_a 0.74 0.13 1 det_bit cmp_b    vss}
+        {cmp_n_invb   0.74 0.13 1 cmp_b   cmp_y    vss}
         {ota_ta  4.0  1.0  8 ota_tail ota_vbn  vss}
         {ota_m1a 3.0  0.5  2 ota_foldn ai2    ota_tail joined}
         {ota_m2a 3.0  0.5  2 ota_foldp ai1    ota_tail joined}
@@ -340,7 +298,7 @@ set mos_rows [subst {
         {ota_m2d 3.0  0.5  2 ota_foldp ai1    ota_tail joined}
         {ota_m1d 3.0  0.5  2 ota_foldn ai2    ota_tail joined}
         {ota_tb  4.0  1.0  8 ota_tail ota_vbn  vss joined}
-    }]}}
+    }}
     {pmos {
         {so1p    4.0  0.13 1 ao1     p2_n   ao1b}
         {so2p    4.0  0.13 1 ao2     p2_n   ao2b}
@@ -349,7 +307,7 @@ set mos_rows [subst {
         {sy4p    4.0  0.13 1 ao2b    pn     y1}
         {sy2p    4.0  0.13 1 ao2b    pn_n   y2}
         {sryp    2.0  0.13 1 y1      wrst_n y2}
-        {srx1p   1.0  0.13 1 vcm     wrst_n x1}
+        {srx1p   1.0  0.13 1 x1      wrst_n vcm}
         {srx2p   1.0  0.13 1 x2      wrst_n vcm}
         {sx1p    4.0  0.13 1 w1      p2_n   x1}
         {sx2p    4.0  0.13 1 w2      p2_n   x2}
@@ -395,7 +353,7 @@ set mos_rows [subst {
         {sy4n    2.0  0.13 1 ao2b    pn_n   y1}
         {sy2n    2.0  0.13 1 ao2b    pn     y2}
         {sry     1.0  0.13 1 y1      wrst   y2}
-        {srx1    0.5  0.13 1 vcm     wrst   x1}
+        {srx1    0.5  0.13 1 x1      wrst   vcm}
         {srx2    0.5  0.13 1 x2      wrst   vcm}
         {sx1     2.0  0.13 1 w1      p2     x1}
         {sx2     2.0  0.13 1 w2      p2     x2}
@@ -435,7 +393,7 @@ set mos_rows [subst {
         {fpa     0.5  0.13 1 fa      p2     tp}
         {fpb     0.5  0.13 1 fb      p2     tn}
     }}
-}]
+}
 
 # Capacitor array, rows from the bottom up, {name w top bottom}. Opposite
 # units are point-symmetric about the centre, each two-unit input group
@@ -539,14 +497,6 @@ foreach p $ports {
     }
 }
 
-# vss meets every channel, for the shields
-for {set c 0} {$c < [llength $mos_rows] + [llength $cap_rows]} {incr c} {
-    if {$c ni [dict get $channels_of vss]} {
-        dict lappend channels_of vss $c
-        dict set extent "$c vss" {}
-    }
-}
-
 # Quiet nets carry the integrator's charge after the PN swap, the feedback
 # capacitor's plates and the summing nodes. A few femtofarads from a residue
 # or a decision line onto one of them gave the extracted detector an offset
@@ -555,21 +505,8 @@ for {set c 0} {$c < [llength $mos_rows] + [llength $cap_rows]} {incr c} {
 # risers climb into the capacitor array they take only the middle slots of a
 # column, which pass between the plates rather than under them, and each
 # capacitor row's channel runs in the gap above the row below it for the
-# same reason. The comparator's nodes, its clock, its decision lines and the
-# amplifier's outputs are quiet too.
-set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb
-    cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n ao1 ao2 dlat}
-
-# Shielded nets also get vss on the empty tracks on both sides and in the
-# slots beside their riser, which therefore keeps off the edge of a column.
-# The comparator decides while the integrator's outputs float, and an empty
-# track still left it tens of millivolts off zero. The feedback plates and
-# summing nodes stay unshielded, since vss on them adds to the feedback step
-# and the summing-node load.
-set shielded {y1 y2 x1 x2 ao1b ao2b cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n dlat}
-
-# The shorter track of a balanced pair is drawn as long as its partner
-set balanced {{y1 y2} {x1 x2} {fa fb} {ao1 ao2} {ao1b ao2b}}
+# same reason.
+set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb}
 
 # Risers take the free slot nearest the middle of their terminals
 set slots {}
@@ -583,41 +520,12 @@ foreach c $columns {
     foreach o $column_slots {lappend slots [list [expr {$c + $o}] $used [expr {abs($o) < 0.5}]]}
     incr i
 }
-# A slot that is never free keeps the last column from neighbouring the spare slots
-lappend slots [list 1e9 {{0 99}} 0]
 for {set i 0} {$i < 60} {incr i} {lappend slots [list [expr {-2.5 - $i * $track_pitch}] {} 1]}
 
 set riser_x [dict create]
-set shields {}
-foreach o $column_slots {
-    foreach c [list [lindex $columns 0] $comparator_column] {
-        set i [lsearch -exact -real -index 0 $slots [expr {$c + $o}]]
-        lset slots $i 1 [concat [lindex $slots $i 1] [list $comparator_channels]]
-    }
-}
-proc channel_range {n} {
-    set cs [dict get $::channels_of $n]
-    list [tcl::mathfunc::min {*}$cs] [tcl::mathfunc::max {*}$cs]
-}
-foreach r $comparator_risers {
-    lassign $r left right o
-    set left_x [expr {[lindex $columns 0] + $o}]
-    set right_x [expr {$comparator_column - $o}]
-    foreach n [list $left $right] x [list $left_x $right_x] line {det_n det_bit} {
-        set reach [channel_range [expr {$n eq "vss" ? $line : $n}]]
-        if {$n eq "vss"} {
-            lappend shields [list $x {*}$reach]
-        } else {
-            dict set riser_x $n $x
-        }
-        set i [lsearch -exact -real -index 0 $slots $x]
-        lset slots $i 1 [concat [lindex $slots $i 1] [list $reach]]
-    }
-}
-
 foreach n [lsort [dict keys $channels_of]] {
     set cs [dict get $channels_of $n]
-    if {[llength $cs] < 2 || [dict exists $riser_x $n]} {continue}
+    if {[llength $cs] < 2} {continue}
     set c1 [tcl::mathfunc::min {*}$cs]
     set c2 [tcl::mathfunc::max {*}$cs]
     set xs {}
@@ -628,11 +536,6 @@ foreach n [lsort [dict keys $channels_of]] {
     for {set i $reach} {$i < [llength $slots] - $reach} {incr i} {
         lassign [lindex $slots $i] x used clear
         set free [expr {$clear || !$reach || $c2 <= [llength $mos_rows]}]
-        if {$n in $shielded} {
-            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-                if {abs([lindex $slots $j 0] - $x) > 0.7} {set free 0}
-            }
-        }
         for {set j [expr {$i - $reach}]} {$j <= $i + $reach} {incr j} {
             foreach span [lindex $slots $j 1] {
                 if {$c1 <= [lindex $span 1] && $c2 >= [lindex $span 0]} {set free 0}
@@ -644,16 +547,8 @@ foreach n [lsort [dict keys $channels_of]] {
     }
     for {set j [expr {$best - $reach}]} {$j <= $best + $reach} {incr j} {
         lset slots $j 1 [concat [lindex $slots $j 1] [list [list $c1 $c2]]]
-        if {$j != $best && $n in $shielded && [lindex $slots $j 0] < 1e9} {
-            lappend shields [list [lindex $slots $j 0] $c1 $c2]
-        }
     }
     dict set riser_x $n [lindex $slots $best 0]
-}
-
-foreach s $shields {
-    lassign $s x c1 c2
-    for {set c $c1} {$c <= $c2} {incr c} {dict lappend extent "$c vss" $x}
 }
 
 # Tracks, packed from the left
@@ -666,31 +561,9 @@ dict for {key xs} $extent {
     if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
     dict lappend span $c [list $x1 $x2 $n]
 }
-dict for {c list} $span {
-    foreach pair $balanced {
-        set i [lsearch -index 2 $list [lindex $pair 0]]
-        set j [lsearch -index 2 $list [lindex $pair 1]]
-        if {$i < 0 || $j < 0} {continue}
-        lassign [lindex $list $i] a1 a2
-        lassign [lindex $list $j] b1 b2
-        if {$a2 - $a1 > $b2 - $b1} {lassign [list $i $j] j i}
-        lassign [lindex $list $i] x1 x2 n
-        set grow [expr {abs(($a2 - $a1) - ($b2 - $b1))}]
-        if {[dict get $riser_x $n] > ($x1 + $x2) / 2.0} {
-            set x1 [expr {$x1 - $grow}]
-        } else {
-            set x2 [expr {$x2 + $grow}]
-        }
-        lset list $i [list $x1 $x2 $n]
-    }
-    dict set span $c $list
-}
 set track_index [dict create]
 dict for {c list} $span {
     set ends {}
-    foreach item $list {
-        if {[lindex $item 2] in $shielded} {set ends {1e9}}
-    }
     foreach item [lsort -index 2 $list] {
         lassign $item x1 x2 n
         if {$n in $quiet} {
@@ -735,41 +608,6 @@ dict for {c list} $span {
         if {[dict exists $riser_x $n]} {square via3 [dict get $riser_x $n] $yt $wire}
         dict set track_x1 $n [list $x1 $yt]
     }
-}
-
-# Shields
-set ground [dict get $riser_x vss]
-dict for {c list} $span {
-    set quiet_spans {}
-    foreach item $list {
-        lassign $item x1 x2 n
-        if {$n in $shielded} {dict set quiet_spans [dict get $track_index $c $n] [list $x1 $x2]}
-    }
-    set sides [dict create]
-    dict for {t xs} $quiet_spans {
-        foreach u [list [expr {$t - 1}] [expr {$t + 1}]] {
-            if {$u < 0} {continue}
-            lassign $xs x1 x2
-            if {[dict exists $sides $u]} {
-                lassign [dict get $sides $u] a b
-                set x1 [expr {min($x1, $a)}]
-                set x2 [expr {max($x2, $b)}]
-            }
-            dict set sides $u [list $x1 $x2]
-        }
-    }
-    dict for {u xs} $sides {
-        lassign $xs x1 x2
-        set yt [expr {[dict get $channel_bottom $c] + 0.4 + $u * $track_pitch}]
-        hwire m3 $yt [expr {min($x1 - 0.6, $ground)}] [expr {max($x2 + 0.6, $ground)}]
-        square via3 $ground $yt $wire
-        vwire m4 $ground $yt [track_y $c vss]
-    }
-}
-foreach s $shields {
-    lassign $s x c1 c2
-    vwire m4 $x [track_y $c1 vss] [track_y $c2 vss]
-    for {set c $c1} {$c <= $c2} {incr c} {square via3 $x [track_y $c vss] $wire}
 }
 
 dict for {n x} $riser_x {
