@@ -63,7 +63,7 @@ op
 let out_cm = (v(outp)+v(outn))/2
 echo "out_cm_v = $&out_cm"
 let tail_v = v(xota.tail)
-let vcasp_v = v(xota.vcasp)
+let vcasp_v = v(xota.vcaspn)
 let fold_v = v(xota.foldn)
 let sink_v = v(xota.sinkn)
 let vbs_v = v(xota.vbp)

@@ -1,4 +1,4 @@
-* Detector integrator amplifier: NMOS-input folded cascode, input and output common mode at vcm
+* Detector integrator amplifier: NMOS-input folded cascode with regulated cascodes, input and output common mode at vcm
 .subckt titrim_det_ota inp inn outp outn ibias vdd vss vcm
 
 * bias diode, 10 uA from the main OTA's ibias_det sink
@@ -15,29 +15,40 @@ xmt tail vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 ad=8.7p as=10.15p pd=72.2u ps
 xm1 foldn inp tail vss sg13_lv_nmos w=24u l=0.5u ng=8 ad=3.48p as=4.35p pd=26.3u ps=32.9u $ 0.5 um for output resistance at the folding node; no wider, as its gate capacitance behind the switches set a pole of the loop
 xm2 foldp inn tail vss sg13_lv_nmos w=24u l=0.5u ng=8 ad=3.48p as=4.35p pd=26.3u ps=32.9u $ matches xm1
 
-* Folding sources, five times a diode that carries a fifth of half the tail plus a fifth of a sink at
-* vcm. A source current mirrored from ibias alone left the branch current, a tenth of it, to the
-* mirrors' errors, and the output common mode moved from 0.30 V to 0.69 V over the corners.
-xpbd vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ source reference diode
-xntr vbp vbn vss vss sg13_lv_nmos w=6.4u l=1u ng=2 ad=0.928p as=1.856p pd=7.04u ps=14.08u $ a fifth of half the tail
-xnsc vbp vcasn nsg vss sg13_lv_nmos w=1.6u l=0.5u ng=1 ad=0.464p as=0.464p pd=3.78u ps=3.78u $ a fifth of a sink cascode, so the replica sits at the sinks' drain voltage
-xnsg nsg vcm vss vss sg13_lv_nmos w=0.48u l=6u ng=1 ad=0.139p as=0.139p pd=1.54u ps=1.54u $ a fifth of a sink, gated by vcm
-xs1 foldn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ five diode widths
+* Folding sources, four times a replica branch that copies a quarter of half the tail and a quarter of a
+* sink at vcm. Every replica device sits at the voltages of the device it copies, since the lv NMOS has an
+* Early voltage of a few volts and a ratio error of 1 uA moves the output common mode by about 40 mV.
+xntr rtail vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ an eighth of the tail, same finger width
+xnr vbp vcm rtail vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u $ a quarter of xm1, holds xntr at the tail voltage
+xnsca vbp vcasnn nsg vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ an eighth of the sink cascodes, one from each side
+xnscb vbp vcasnp nsg vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ so the replica sink sits at the sinks' drain voltage
+xnsg nsg vcm vss vss sg13_lv_nmos w=0.6u l=6.6u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ a quarter of a sink pair; 10% longer puts the output common mode at vcm over the corners
+xpbc1 vbp vcaspn rfold vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ half a cascode finger pair from each side, so rfold sits at the folding nodes' voltage
+xpbc2 vbp vcaspp rfold vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ as xpbc1
+xpbd rfold vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u $ source reference, one finger of xs1
+xs1 foldn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ four reference widths
 xs2 foldp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u $ matches xs1
 
 * PMOS cascodes
-xpc1 outn vcasp foldn vdd sg13_lv_pmos w=12u l=0.5u ng=2 ad=1.74p as=3.48p pd=12.6u ps=25.2u $ short and no wider than the headroom needs: its gate capacitance on the folding node set the second pole
-xpc2 outp vcasp foldp vdd sg13_lv_pmos w=12u l=0.5u ng=2 ad=1.74p as=3.48p pd=12.6u ps=25.2u $ matches xpc1
+xpc1 outn vcaspn foldn vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u $ wide for a low saturation voltage: at ss, 1.08 V and 0 C it keeps only about 0.1 V
+xpc2 outp vcaspp foldp vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u $ matches xpc1
 
-* cascode gate follows vdd
-xpcb vcasp vcasp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long: about 0.2 V more Vsg than the cascodes
-xncb vcasp vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2.5 uA, a quarter of the reference
+* PMOS cascode boosters, about 0.2 to 0.6 uA
+* Keep their current low: the folding nodes sit one booster Vsg below vdd and the cascodes need the rest
+xbp1 vcaspn foldn vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ wide and short for a low Vsg with little gate area on the folding node
+xbp2 vcaspp foldp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ matches xbp1
+xblp1 vcaspn vbn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ load; more current raises the unity-gain frequency at ff and costs gain at ss and 0 C
+xblp2 vcaspp vbn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ matches xblp1
 
-* NMOS cascodes, gate near 0.55 V
-xnc1 outn vcasn sinkn vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u $ wide, so the sinks get about 0.2 V
-xnc2 outp vcasn sinkp vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u $ matches xnc1
-xpcn vcasn ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 2.5 uA
-xncn vcasn vcasn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ narrow and long, so vcasn sits a saturation voltage above the cascodes' Vgs
+* NMOS cascodes
+xnc1 outn vcasnn sinkn vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u $ wide, so the sinks get 0.3 to 0.4 V
+xnc2 outp vcasnp sinkp vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u $ matches xnc1
+
+* NMOS cascode boosters, about 1 uA
+xbn1 vcasnn sinkn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ its Vgs sets the sinks' drains; long, so the sinks leave deep triode at ff
+xbn2 vcasnp sinkp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ matches xbn1
+xbln1 vcasnn ibias vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ load, a tenth of the bias diode
+xbln2 vcasnp ibias vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ matches xbln1
 
 * Sinks, about 10 uA each at vcm, gated by both outputs, so a differential output leaves their current
 * unchanged and the output common mode settles where they carry the branch current, at vcm
