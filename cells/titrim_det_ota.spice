@@ -33,24 +33,24 @@ xs2 foldp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps
 xpc1 outn vcaspn foldn vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u $ wide for a low saturation voltage: at ss, 1.08 V and 0 C it keeps only about 0.1 V
 xpc2 outp vcaspp foldp vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u $ matches xpc1
 
-* PMOS cascode boosters, 0.25 to 0.7 uA over the corners
+* PMOS cascode boosters, about 1 to 3 uA over the corners
 * Keep their current low: the folding nodes sit one booster Vsg below vdd and the cascodes need the rest
 xbp1 vcaspn foldn vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ wide and short for a low Vsg with little gate area on the folding node
 xbp2 vcaspp foldp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u $ matches xbp1
-xblp1 vcaspn vbn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ load; more current raises the unity-gain frequency at ff and costs gain at ss and 0 C
-xblp2 vcaspp vbn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ matches xblp1
+xblp1 vcaspn vbn vss vss sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.464p as=0.464p pd=3.78u ps=3.78u $ load; at 0.4 um the booster output slewed back from vdd at a few mV/ns and held the cascode off for most of p2. More current costs gain at ss and 0 C
+xblp2 vcaspp vbn vss vss sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.464p as=0.464p pd=3.78u ps=3.78u $ matches xblp1
 
 * NMOS cascodes
 xnc1 outn vcasnn sinkn vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u $ wide for a low saturation voltage above the sinks
 xnc2 outp vcasnp sinkp vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.2u $ matches xnc1
 
-* NMOS cascode boosters, about 1 uA
+* NMOS cascode boosters, about 3 uA
 * The boosters rail while an output sits at a rail. Coming off it in the detector bench at tt, the run
 * stopped on a too small time step; a 10 fF Miller capacitor across each booster cured that case only.
 xbn1 vcasnn sinkn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ its Vgs, 0.27 to 0.38 V, sets the sinks' drains; long, so the sinks leave deep triode at ff
 xbn2 vcasnp sinkp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ matches xbn1
-xbln1 vcasnn ibias vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ load, a tenth of the bias diode
-xbln2 vcasnp ibias vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ matches xbln1
+xbln1 vcasnn ibias vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ load, three tenths of the bias diode, for the same slew reason as xblp1
+xbln2 vcasnp ibias vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ matches xbln1
 
 * Sinks, 6 to 10 uA a side at vcm, gated by both outputs, so a differential output leaves their current
 * unchanged and the output common mode settles where they carry the branch current, at vcm

@@ -165,6 +165,18 @@ xsx2 w2 p2 x2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4
 xsx2p w2 p2_n x2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * matches xsx1p
 xota ai2 ai1 ao1 ao2 ibias vdd vss vcm titrim_det_ota
+* Unity-gain feedback in p1 holds the amplifier linear at its own offset while both of its ends are
+* otherwise floating, so neither it nor its boosters sit at a rail when p2 starts. The charge these gates
+* leave on ai joins the integrator ahead of the output swap, in the chopped frame, so it arrives
+* PN-modulated and cancels over a window.
+xsfb1n ao1 p1 ai1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* inside the follower loop, so sized as the output p2 gates; it settles the follower well within p1
+xsfb1p ao1 p1_n ai1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* PMOS half; both nodes sit near vcm, where a lone NMOS is weak at ss and 1.08 V
+xsfb2n ao2 p1 ai2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* matches xsfb1n
+xsfb2p ao2 p1_n ai2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* matches xsfb1p
 xso1n ao1 p2 ao1b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * output p2 gate: y floats in p1 with x, so nothing in p1 reaches the stored charge
 xso1p ao1 p2_n ao1b vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
