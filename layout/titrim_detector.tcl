@@ -96,8 +96,11 @@ proc mos {model name w l nf x y drain gate source row} {
     }
 
     # strips to the channel above
+    # Below 0.44 um the middle of the strip brings its pad within Metal1
+    # spacing of the gate contact bar, so the pad sits 0.22 um up instead.
     set top [expr {$y + $w - 0.07 - 0.2}]
     if {$top < $y + $w / 2.0} {set top [expr {$y + $w / 2.0}]}
+    if {$top < $y + 0.22} {set top [expr {$y + 0.22}]}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$ox + ($k - $nf / 2.0) * $pitch}]
         rect m1 [expr {$sx - 0.13}] [expr {$top - 0.18}] [expr {$sx + 0.13}] [expr {$top + 0.18}]
@@ -305,29 +308,37 @@ set comparator_channels {0 3}
 # that no riser column opens between them.
 set mos_rows [subst {
     {nmos {
-        {ota_nn  4.0  1.0  2 ota_vbn  ota_vbn  vss}
-        {ota_ncb 2.0  1.0  1 ota_vcasp ota_vbn vss}
-        {ota_ntr 3.2  1.0  2 ota_vbp  ota_vbn  vss}
-        {ota_nsc 1.6  0.5  1 ota_vbp  ota_vcasn ota_nsg}
-        {ota_nsg 0.48 6.0  1 ota_nsg  vcm      vss}
-        {ota_k1a 0.6  3.0  1 ota_sinkn ao1    vss}
-        {ota_k1b 0.6  3.0  1 ota_sinkn ao2    vss}
-        {ota_nc1 4.0  0.5  2 ao2      ota_vcasn ota_sinkn}
-        {ota_nc2 4.0  0.5  2 ao1      ota_vcasn ota_sinkp}
-        {ota_k2b 0.6  3.0  1 ota_sinkp ao2    vss}
-        {ota_k2a 0.6  3.0  1 ota_sinkp ao1    vss}
-        {ota_ncn 0.5  2.0  1 ota_vcasn ota_vcasn vss}
+        {ota_nn   4.0  1.0  2 ota_vbn   ota_vbn   vss}
+        {ota_ntr  4.0  1.0  2 ota_rtail ota_vbn   vss}
+        {ota_nr   3.0  0.5  2 ota_vbp   vcm       ota_rtail}
+        {ota_nsg  0.6  6.6  1 ota_nsg   vcm       vss}
+        {ota_nsca 1.0  0.5  1 ota_vbp   ota_vcasnn ota_nsg}
+        {ota_nscb 1.0  0.5  1 ota_nsg   ota_vcasnp ota_vbp}
+        {ota_k1a  0.6  3.0  1 ota_sinkn ao1       vss}
+        {ota_k1b  0.6  3.0  1 ota_sinkn ao2       vss}
+        {ota_bn1  1.0  2.0  1 ota_vcasnn ota_sinkn vss}
+        {ota_nc1  4.0  0.5  2 ao2       ota_vcasnn ota_sinkn}
+        {ota_blp1 0.4  1.0  1 ota_vcaspn ota_vbn  vss}
+        {ota_blp2 0.4  1.0  1 vss       ota_vbn   ota_vcaspp}
+        {ota_nc2  4.0  0.5  2 ao1       ota_vcasnp ota_sinkp}
+        {ota_bn2  1.0  2.0  1 vss       ota_sinkp ota_vcasnp}
+        {ota_k2b  0.6  3.0  1 vss       ao2       ota_sinkp}
+        {ota_k2a  0.6  3.0  1 vss       ao1       ota_sinkp}
     }}
     {pmos {[concat $comparator_pmos {
-        {ota_mb  4.0  1.0  1 ibias    ibias    vdd}
-        {ota_pn  4.0  1.0  1 ota_vbn  ibias    vdd}
-        {ota_pcn 1.0  1.0  1 ota_vcasn ibias   vdd}
-        {ota_pbd 4.0  1.0  1 ota_vbp  ota_vbp  vdd}
-        {ota_s1  5.0  1.0  4 ota_foldn ota_vbp vdd}
-        {ota_pc1 6.0  0.5  2 ao2      ota_vcasp ota_foldn}
-        {ota_pcb 2.0  4.0  1 ota_vcasp ota_vcasp vdd}
-        {ota_pc2 6.0  0.5  2 ao1      ota_vcasp ota_foldp}
-        {ota_s2  5.0  1.0  4 ota_foldp ota_vbp vdd}
+        {ota_mb   4.0  1.0  1 ibias     ibias     vdd}
+        {ota_pn   4.0  1.0  1 ota_vbn   ibias     vdd}
+        {ota_s1   5.0  1.0  4 ota_foldn ota_vbp   vdd}
+        {ota_bp1  20.0 0.5  1 ota_vcaspn ota_foldn vdd}
+        {ota_bln1 0.4  1.0  1 ota_vcasnn ibias    vdd}
+        {ota_pc1  10.0 0.5  2 ao2       ota_vcaspn ota_foldn}
+        {ota_pbc1 10.0 0.5  1 ota_vbp   ota_vcaspn ota_rfold}
+        {ota_pbd  5.0  1.0  1 ota_rfold ota_vbp   vdd}
+        {ota_pbc2 10.0 0.5  1 ota_rfold ota_vcaspp ota_vbp}
+        {ota_pc2  10.0 0.5  2 ao1       ota_vcaspp ota_foldp}
+        {ota_bln2 0.4  1.0  1 vdd       ibias     ota_vcasnp}
+        {ota_bp2  20.0 0.5  1 vdd       ota_foldp ota_vcaspp}
+        {ota_s2   5.0  1.0  4 ota_foldp ota_vbp   vdd}
     }]}}
     {nmos {[concat $comparator_nmos {
         {ota_ta  4.0  1.0  8 ota_tail ota_vbn  vss}
@@ -436,6 +447,28 @@ set mos_rows [subst {
         {fpb     0.5  0.13 1 fb      p2     tn}
     }}
 }]
+
+# The amplifier's cores in the two lower rows are mirrored about the middle
+# of the riser columns at 68 and 85 um. The sink nodes rise in those two
+# columns beside their devices, and the booster outputs and folding nodes in
+# the last column, which the input pair leaves open.
+proc named {names} {
+    set found {}
+    foreach row $::mos_rows {
+        foreach d [lindex $row 1] {
+            if {[lindex $d 0] in $names} {lappend found $d}
+        }
+    }
+    return $found
+}
+set core_axis 76.5
+foreach {left middle} {
+    {ota_k1a ota_k1b ota_bn1} {ota_nc1 ota_blp1 ota_blp2 ota_nc2}
+    {ota_s1 ota_bp1 ota_bln1} {ota_pc1 ota_pbc1 ota_pbd ota_pbc2 ota_pc2}
+} {
+    dict set start_at [lindex $left 0] [expr {68.0 - $column_halfwidth - [group_width [named $left]]}]
+    dict set start_at [lindex $middle 0] [expr {$core_axis - [group_width [named $middle]] / 2.0}]
+}
 
 # Capacitor array, rows from the bottom up, {name w top bottom}. Opposite
 # units are point-symmetric about the centre, each two-unit input group
@@ -569,7 +602,9 @@ set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb
 set shielded {y1 y2 x1 x2 ao1b ao2b cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n dlat}
 
 # The shorter track of a balanced pair is drawn as long as its partner
-set balanced {{y1 y2} {x1 x2} {fa fb} {ao1 ao2} {ao1b ao2b}}
+set balanced {{y1 y2} {x1 x2} {fa fb} {ao1 ao2} {ao1b ao2b}
+    {ota_foldn ota_foldp} {ota_vcaspn ota_vcaspp} {ota_vcasnn ota_vcasnp}
+    {ota_sinkn ota_sinkp}}
 
 # Risers take the free slot nearest the middle of their terminals
 set slots {}
@@ -615,7 +650,16 @@ foreach r $comparator_risers {
     }
 }
 
-foreach n [lsort [dict keys $channels_of]] {
+# The booster outputs and folding nodes take the last column in mirrored
+# order, since the input pair closes the columns beside them. The sink nodes
+# then choose their slots first.
+foreach n {ota_vcasnn ota_vcaspn ota_foldn ota_foldp ota_vcaspp ota_vcasnp} o $column_slots {
+    set x [expr {[lindex $columns end] + $o}]
+    dict set riser_x $n $x
+    set i [lsearch -exact -real -index 0 $slots $x]
+    lset slots $i 1 [concat [lindex $slots $i 1] [list [channel_range $n]]]
+}
+foreach n [concat {ota_sinkn ota_sinkp} [lsort [dict keys $channels_of]]] {
     set cs [dict get $channels_of $n]
     if {[llength $cs] < 2 || [dict exists $riser_x $n]} {continue}
     set c1 [tcl::mathfunc::min {*}$cs]
