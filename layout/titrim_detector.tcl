@@ -589,9 +589,12 @@ for {set c 0} {$c < [llength $mos_rows] + [llength $cap_rows]} {incr c} {
 # column, which pass between the plates rather than under them, and each
 # capacitor row's channel runs in the gap above the row below it for the
 # same reason. The comparator's nodes, its clock, its decision lines and the
-# amplifier's outputs are quiet too.
+# amplifier's outputs are quiet too. So are the amplifier's folding nodes,
+# whose tracks run under the switches' gate lines: packed among them, one
+# of the pair took 5.4 fF from p1_n and the other none.
 set quiet {tp tn ai1 ai2 w1 w2 x1 x2 y1 y2 ao1b ao2b fa fb
-    cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n ao1 ao2 dlat}
+    cmp_p cmp_q cmp_x cmp_y cmp_a cmp_b det_bit det_n ao1 ao2 dlat
+    ota_foldn ota_foldp}
 
 # Shielded nets also get vss on the empty tracks on both sides and in the
 # slots beside their riser, which therefore keeps off the edge of a column.
