@@ -1,4 +1,4 @@
-* titrim OTA: folded cascode, common-source second stage with cascode (Ahuja) compensation
+* titrim OTA: folded cascode, common-source second stage with class-AB pull-up and cascode (Ahuja) compensation
 .subckt titrim_ota inp inn outp outn vcmfb ibias ibias_det vdd vss vcmref rst rst_n
 
 * bias from the 20 uA input
@@ -86,9 +86,40 @@ Xldb outn vbp lsb vdd sg13_lv_pmos w=600u l=1u ng=60 ad=87p as=89.9p pd=617.4u p
 Xldar lsa vdd vss rppd w=12u l=7u
 Xldbr lsb vdd vss rppd w=12u l=7u
 
+* class-AB pull-up
+* Each boost device's gate follows its first-stage output through a 1 pF capacitor that is set to vbb in
+* p1. At rest it adds 10 uA. While the stage slews, the falling first-stage output turns it on by several
+* hundred uA, which the fixed load cannot give, and the output common mode holds.
+Xbsa outp pga vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ short, so its gate loads the first stage with little capacitance
+Xbsb outn pgb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ boost device
+Xlsa o1a pga cap_cmim w=25.76u l=25.76u
+Xlsb o1b pgb cap_cmim w=25.76u l=25.76u
+Xrga_n pga rst vbb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ refresh in p1
+Xrga_p pga rst_n vbb vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half
+Xrgb_n pgb rst vbb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ refresh in p1
+Xrgb_p pgb rst_n vbb vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half
+* Pull the boost gates toward vbb while vbp is still near vdd after a supply ramp. Left floating between the
+* first p1 phases they lag the ramp, and the boost devices pull both outputs toward vdd. These keepers only
+* shorten that, so the first cycles after a ramp still start with the common-mode loop far from settled.
+Xkpa pga vbp vbb vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ off once vbp is biased
+Xkpb pgb vbp vbb vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ start-up keeper
+* The resistors give the boost gates their DC level in the AC and noise benches. About 1 Mohm on 1 pF, they
+* hold the gates through the amplify phase.
+Xrla pga vbb vss rhigh w=0.5u l=360u
+Xrlb pgb vbb vss rhigh w=0.5u l=360u
+
+* boost gate reference
+Xbb_sink vbb ibias vss vss sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2 uA
+Xbb vbb vbb vdd vdd sg13_lv_pmos w=12u l=0.3u ng=2 ad=1.74p as=3.48p pd=12.58u ps=25.16u $ fifth-scale copy of a boost device
+Xcbb vbb vdd cap_cmim w=36.4u l=36.4u $ holds vbb against the refresh switches' charge
+
+* 6 pF between the outputs takes out the amplify-phase noise above the loop's bandwidth. Only the
+* differential loop sees it, and the boost devices slew it.
+Xcout outp outn cap_cmim w=63.1u l=63.1u
+
 * cascode compensation: Cc feeds back into the NMOS cascode's source, so there is no right-half-plane zero to cancel
-Xcca sa outp cap_cmim w=51.6u l=51.6u
-Xccb sb outn cap_cmim w=51.6u l=51.6u
+Xcca sa outp cap_cmim w=57.6u l=57.6u
+Xccb sb outn cap_cmim w=57.6u l=57.6u
 
 * reset in p1: both stages shorted, so p2 starts balanced and the summing nodes see no OTA drive
 Xrso_n outp rst outn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u $ output short near vcm, weak at ss, so wide
