@@ -8,19 +8,24 @@ vectorised over parts and start errors, and only the detector's integrator is st
 How the model works
 -------------------
 
-In each conversion the sub-ADC compares the sampled input with its two thresholds, the swap bit is
+In each conversion the stage samples the input with the noise that the noise bench gives for its sample,
+the sub-ADC compares that sample with its two thresholds, the swap bit is
 S = PN·D for D = ±1 and +1 for D = 0, and the residue follows the exact flip-around ratio. With S = +1, C2
 is in feedback and the residue is (1 + C1/C2)·Vin - (C1/C2)·D·Vref, which is 2·Vin - D·Vref +
-δ·(Vin - D·Vref) to first order. The OTA's finite loop gain and its settling scale the residue, and the
-output clips at the specification's swing.
+δ·(Vin - D·Vref) to first order. The OTA's finite loop gain and its settling scale the residue, the
+amplify phase adds its own noise at twice its input-referred value, and the output clips at the
+specification's swing.
 
 The detector takes its own sample of the input, later than C1 and C2 by the measured skew, and forms
 Vres - 2·Vin + D·Vref on its 300 fF units, each with its own mismatch draw (1% over the square root of
 the area in um2). Its kT/C noise, an offset ahead of the PN swap and an offset after it are added, and
 the integrator input is PN times the first three plus the fourth. The integrator is reset at every
-interval start, its first feedback is forced positive, and it leaks a share 1/(1 + T) of its state in
-each cycle, T being its amplifier's loop gain. The feedback step counts the flying capacitor and the
-charge that its plates' wiring capacitance to ground carries, since both empty into the top plates.
+interval start, its first feedback is forced positive, and it leaks the share of its state in each cycle
+that the offset bench measures. Its comparator decides at the threshold that the same bench sees, so the
+model's loop holds its integrator where the drawn detector's does, and the leak acts at that level. The
+offset after the swap that the model adds is therefore the constant part of the bench's figure, without
+the leak at the bench's level. The feedback step counts the flying capacitor and the charge that its
+plates' wiring capacitance to ground carries, since both empty into the top plates.
 
 The logic follows ``rtl/titrim_ctrl.sv``. PN comes from the same LFSR and half-block registers, balanced
 from reset. Each 128-cycle guard interval (the whole window for 32 and 128 cycles) adds 1 plus the sum
@@ -44,11 +49,14 @@ Every parameter comes from a run at the corner of the bench:
      - ``ota_ac`` (DC gain, beta·GBW over the open-loop unity-gain frequency)
    * - Comparator thresholds and over-range thresholds
      - ``comp_offset``
+   * - Noise of the stage's sample and of its amplify phase, input-referred
+     - ``noise`` (the worse of its two amplify-phase cases)
    * - Sampling skew of the detector against C1 and C2
      - ``frontend_skew`` with a 4.9 MHz full-scale sine
-   * - Detector loop gain
+   * - Detector loop gain, which scales the integrator's gain
      - ``det_ota_ac``
-   * - Detector offsets after and ahead of the PN swap, with their signs
+   * - Detector offsets after and ahead of the PN swap with their signs, the integrator's leak per cycle and
+       the comparator's threshold
      - ``detector_offset`` and its measurement script
 
 Two values are not simulated. The comparators' noise is taken as 1 mV rms, since ngspice devices are

@@ -32,12 +32,16 @@ class Stage:
     overrange_hi: float = 0.625
     overrange_lo: float = -0.625
     comparator_noise: float = 1e-3
+    sampled_noise: float = None
+    amplify_noise: float = 0.0
     detector_unit: float = 300e-15
     detector_integrating: float = 300e-15
     detector_feedback: float = 9e-15
     detector_feedback_parasitic: float = 0.0
     detector_top_parasitic: float = 0.09e-12
     detector_loop_gain: float = 1e4
+    detector_leak: float = None
+    comparator_threshold: float = 0.0
     skew: float = 0.0
     offset_before: float = 0.0
     offset_after: float = 0.0
@@ -65,12 +69,16 @@ class Stage:
 
     @property
     def integrator_leak(self):
-        """Share of the integrator's state lost in each cycle through its amplifier's finite loop gain."""
+        """Share of the integrator's state lost in each cycle, as measured, or else from its loop gain."""
+        if self.detector_leak is not None:
+            return self.detector_leak
         return 1.0 / (1.0 + self.detector_loop_gain)
 
     @property
     def stage_noise(self):
-        """kT/C of the stage's own sample, differential, at the input."""
+        """Noise of the stage's own sample at the input, as simulated, or else kT/C."""
+        if self.sampled_noise is not None:
+            return self.sampled_noise
         return np.sqrt(2.0 * BOLTZMANN * self.temperature / (self.c1 + self.c2 + self.summing_parasitic))
 
     @property
@@ -225,8 +233,8 @@ def integrate(stage, inputs, comparator_noise, feedback=None):
     """Incremental first-order modulator over one interval along the last axis.
 
     The integrator starts at zero, leaks a share of its state in each cycle, and its first feedback is
-    forced positive. Without feedback given, each
-    later feedback is the sign of the integrator after the cycle before, as its comparator decides it;
+    forced positive. Without feedback given, each later feedback is the sign of the integrator after the
+    cycle before less the comparator's threshold, as its comparator decides it;
     with feedback given (the same shape as inputs), that sequence is used instead. Returns the integrator
     after each cycle and the comparator's decisions.
     """
@@ -242,7 +250,7 @@ def integrate(stage, inputs, comparator_noise, feedback=None):
             present = feedback[..., n]
         state = keep * state + gain * (inputs[..., n] - step * present)
         trace[..., n] = state
-        decisions[..., n] = state + comparator_noise[..., n] > 0.0
+        decisions[..., n] = state + comparator_noise[..., n] > stage.comparator_threshold
         present = np.where(decisions[..., n], 1.0, -1.0)
     return trace, decisions
 
@@ -362,7 +370,7 @@ def simulate(stage, logic, signal, starts, seeds, conversions, window_select=3, 
         sampled = vin + stage.stage_noise * noise.standard_normal(vin.shape)
         d, over = sub_adc(stage, sampled, stage.comparator_noise * noise.standard_normal(vin.shape))
         s = swap(pn, d)
-        vres = residue(stage, sampled, d, s, ratio)
+        vres = residue(stage, sampled, d, s, ratio) + 2.0 * stage.amplify_noise * noise.standard_normal(vin.shape)
 
         # detector
         vin_detector = vin + stage.skew * slope
