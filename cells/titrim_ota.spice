@@ -90,17 +90,21 @@ Xldbr lsb vdd vss rppd w=12u l=7u
 * Each boost device's gate follows its first-stage output through a 1 pF capacitor that is set to vbb in
 * p1. At rest it adds 10 uA. While the stage slews, the falling first-stage output turns it on by several
 * hundred uA, which the fixed load cannot give, and the output common mode holds.
-Xbsa outp pga vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ short, so its gate loads the first stage with little capacitance
-Xbsb outn pgb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ boost device
+Xbsa outp pga bsa vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ short, so its gate loads the first stage with little capacitance
+Xbsb outn pgb bsb vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ boost device
+* Open the boost sources until vbp is established. After a supply ramp the boost gates lag vdd, and with
+* the loads and drivers still unbiased the boost devices pulled both outputs toward vdd, which left the
+* common-mode loop 80 to 130 mV from settled in the first judged cycles.
+Xbena bsa boost_n vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ source switch, as wide as the boost device so it drops little while slewing
+Xbenb bsb boost_n vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ source switch
 Xlsa o1a pga cap_cmim w=25.76u l=25.76u
 Xlsb o1b pgb cap_cmim w=25.76u l=25.76u
 Xrga_n pga rst vbb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ refresh in p1
 Xrga_p pga rst_n vbb vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half
 Xrgb_n pgb rst vbb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u $ refresh in p1
 Xrgb_p pgb rst_n vbb vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u $ PMOS half
-* Pull the boost gates toward vbb while vbp is still near vdd after a supply ramp. Left floating between the
-* first p1 phases they lag the ramp, and the boost devices pull both outputs toward vdd. These keepers only
-* shorten that, so the first cycles after a ramp still start with the common-mode loop far from settled.
+* Pull the boost gates toward vbb while vbp is still near vdd after a supply ramp, so that they sit near
+* vbb when the boost sources close.
 Xkpa pga vbp vbb vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ off once vbp is biased
 Xkpb pgb vbp vbb vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ start-up keeper
 * The resistors give the boost gates their DC level in the AC and noise benches. About 1 Mohm on 1 pF, they
@@ -109,9 +113,20 @@ Xrla pga vbb vss rhigh w=0.5u l=360u
 Xrlb pgb vbb vss rhigh w=0.5u l=360u
 
 * boost gate reference
-Xbb_sink vbb ibias vss vss sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2 uA
-Xbb vbb vbb vdd vdd sg13_lv_pmos w=12u l=0.3u ng=2 ad=1.74p as=3.48p pd=12.58u ps=25.16u $ fifth-scale copy of a boost device
+* Run the reference at the boost devices' own 10 uA. At 2 uA it took a microsecond to sink the charge the
+* boost gates return in each p1, and the boost current drifted through the first judged cycles.
+Xbb_sink vbb ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.45p as=2.9p pd=10.58u ps=21.16u $ 10 uA
+Xbb vbb vbb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 ad=8.7p as=11.6p pd=61.74u ps=82.32u $ full copy of a boost device
 Xcbb vbb vdd cap_cmim w=36.4u l=36.4u $ holds vbb against the refresh switches' charge
+
+* boost enable from the bias
+* A small copy of the loads on vbp outpulls a 1 uA sink only once vbp carries current, and its
+* capacitor holds boost_on low through the ramp, when neither side conducts.
+Xbon_src boost_on vbp vdd vdd sg13_lv_pmos w=7.5u l=1u ad=2.175p as=2.175p pd=15.58u ps=15.58u $ 2.4 uA once vbp is biased
+Xbon_sink boost_on ibias vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1 uA
+Xcbon boost_on vss cap_cmim w=5.76u l=5.76u $ 50 fF
+Xbinv_p boost_n boost_on vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter, long so it draws little while boost_on crosses
+Xbinv_n boost_n boost_on vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter NMOS
 
 * 6 pF between the outputs takes out the amplify-phase noise above the loop's bandwidth. Only the
 * differential loop sees it, and the boost devices slew it.
