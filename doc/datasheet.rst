@@ -128,7 +128,7 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 5bc21f9 (the last run, on 7e187a1, gave the same table). Every
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 3b11ee6. Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
 extracted layout (capacitance only) is simulated in its own benches (detector, detector_offset,
 frontend_skew) and in the model's block runs. The whole-circuit benches (whole_run, whole_window, startup and
@@ -270,12 +270,12 @@ CPU cost of CI
 --------------
 
 ``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice and the command benches'
-own records. Its last run, in a fresh clone of commit 7e187a1, took 194 CPU-minutes and 1,685 s on 8
-cores against a budget of 200 CPU-minutes, and its results table was the same as that of commit 5bc21f9.
-The run of 5bc21f9 took 214 CPU-minutes for the same simulations, so the margin is within the spread
-between runs. In the last run the 40 detector runs on the extracted layout took 74 CPU-minutes,
-frontend_skew 30, whole_window 27 (the longest single run, about 14 minutes), whole_run 14, model_trim 11,
-comp_offset 11, settle 6, the logic flow 5 and detector_offset 4. The whole-circuit, skew, comparator and
+own records. Its last run, in a fresh clone of commit 3b11ee6, took 202.6 CPU-minutes in all (199.8 in
+the benches) and 1,750 s on 8 cores, against a budget of 200 CPU-minutes. Earlier runs of the same
+simulations took 194 (commit 7e187a1) and 214 CPU-minutes (commit 5bc21f9), so the budget is met or missed
+within the spread between runs. In the last run the 40 detector runs on the extracted layout took 72
+CPU-minutes, frontend_skew 33, whole_window 30 (the longest single run, about 15 minutes), whole_run 16,
+model_trim 14, comp_offset 9, the logic flow 6, settle 6, startup 5 and detector_offset 5. The whole-circuit, skew, comparator and
 start-up benches run KLU at reltol 1e-3 except where a row needs 1e-4 (the skew bench's level cases), each
 checked against its own figures. The detector deck also runs a truncation tolerance of 20, which kept every
 count at 21 to 25% less CPU. The same tolerance stopped runs in the comparator and whole-window decks and is

@@ -206,3 +206,10 @@ scale in the offset bench, against the 74 mV that the netlist's capacitors give.
 window's steps gives a leak of about 4% per cycle, against 1.8% from the loop gain. Its comparator decides
 at about -72 mV of the integrator as read at the end of p2, so the loop holds the integrator near -77 mV,
 where the leak adds a drift of its own.
+
+The model now takes the leak and the comparator's threshold from the offset bench, and the offset after
+the swap without the leak at the bench's level. In the sign-off run of ``.ci/run`` on commit 3b11ee6 it
+read 27.85% at tt_1v20_27c. Its steps still follow the leak closely: with the same run's figures, a leak of
+1% or 3% instead of the measured 2.1% gives 69% or 15%, so the agreement can only be judged once the
+leak is far smaller. In the same run model_trim read a worst residual of 0.53% at ss_1v08_0c, 0.67% at
+ss_1v08_85c, 0.85% at tt_1v20_27c and 1.14% at ff_1v32_85c, and no case reached 0.02%.

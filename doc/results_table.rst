@@ -1,4 +1,4 @@
-.. Written by doc/results_table.py from the sign-off run of .ci/run in a fresh clone of commit 5bc21f9; run it again rather than editing this file.
+.. Written by doc/results_table.py from the sign-off run of .ci/run in a fresh clone of commit 3b11ee6; run it again rather than editing this file.
 
 .. list-table::
    :header-rows: 1
@@ -61,14 +61,14 @@
      - missed on the schematic
    * - trim_residual
      - at most 0.02 %
-     - 1.1119 %
+     - 1.1413 %
      - ff_1v32_85c
      - model, block runs with the extracted detector
      - model_trim
      - missed on the schematic
    * - trim_residual_stretch (stretch)
      - at most 0.01 %
-     - 1.1119 %
+     - 1.1413 %
      - ff_1v32_85c
      - model, block runs with the extracted detector
      - model_trim
@@ -82,7 +82,7 @@
      - met on the schematic
    * - model_agree
      - at most 10 %
-     - 33.03 %
+     - 27.85 %
      - tt_1v20_27c
      - model against the extracted detector
      - model_agree
@@ -222,7 +222,7 @@
      - missed on the schematic
    * - trim_drift
      - at most 0.02 %
-     - 1.1358 %
+     - 1.2384 %
      - ff_1v32_85c
      - model, block runs with the extracted detector
      - model_trim

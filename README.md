@@ -28,7 +28,7 @@ are too long for transistors, with every parameter taken from block runs at the 
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit 5bc21f9
+The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit 3b11ee6
 (`signoff run` on both configurations). Every block is simulated from its schematic with estimated wire
 loads. The polarity detector's extracted layout is simulated in its own benches (detector, detector_offset,
 frontend_skew) and in the model's block runs. The whole-circuit benches use its schematic, because they
@@ -48,12 +48,13 @@ mismatch samples and cases. No row has been signed off, and the design is open. 
 | Detector sign, 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | wrong in 14 of 32 runs | missed |
 | Detector offset after the PN swap (drawn detector's own rows) | at most 5 uV | 1313 uV (ff_1v32_85c) | missed |
 | Input-referred noise at 85 C (.noise estimate) | at most 100 uV | 121 uV (ss corners) | missed |
-| Trim residual after 400,000 conversions (model) | at most 0.02 % | 1.11 % (ff_1v32_85c) | missed |
-| Model against the extracted detector (model_agree) | at most 10 % | 33 % | missed |
+| Trim residual after 400,000 conversions (model) | at most 0.02 % | 1.14 % (ff_1v32_85c) | missed |
+| Model against the extracted detector (model_agree) | at most 10 % | 28 % | missed |
 
 The trim rows follow from the detector's offset after the PN swap, which is hundreds of times its budget.
-We traced it to the integrator's leak through a 49 dB amplifier while the loop holds it near the
-comparator's threshold, and `doc/design_notes.rst` records what was tried.
+We traced it to the integrator's leak through a 49 dB amplifier while the loop holds it near the drawn
+comparator's threshold of about -68 mV, and to switch charge on the integrator's swap nodes that is not
+chopped. `doc/design_notes.rst` records what was tried.
 
 ![whole_run at tt](doc/plots/whole_run_tt.png)
 
