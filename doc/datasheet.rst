@@ -128,7 +128,8 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 3b11ee6. Every
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 3b11ee6 (the run of
+333a5aa gave the same table). Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
 extracted layout (capacitance only) is simulated in its own benches (detector, detector_offset,
 frontend_skew) and in the model's block runs. The whole-circuit benches (whole_run, whole_window, startup and
@@ -270,12 +271,13 @@ CPU cost of CI
 --------------
 
 ``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice and the command benches'
-own records. Its last run, in a fresh clone of commit 3b11ee6, took 202.6 CPU-minutes in all (199.8 in
-the benches) and 1,750 s on 8 cores, against a budget of 200 CPU-minutes. Earlier runs of the same
-simulations took 194 (commit 7e187a1) and 214 CPU-minutes (commit 5bc21f9), so the budget is met or missed
-within the spread between runs. In the last run the 40 detector runs on the extracted layout took 72
-CPU-minutes, frontend_skew 33, whole_window 30 (the longest single run, about 15 minutes), whole_run 16,
-model_trim 14, comp_offset 9, the logic flow 6, settle 6, startup 5 and detector_offset 5. The whole-circuit, skew, comparator and
+own records. Its last run, in a fresh clone of commit 333a5aa, took 199.3 CPU-minutes in all (196.8 in
+the benches) and 1,717 s on 8 cores, against a budget of 200 CPU-minutes. The run of commit 3b11ee6 gave
+the same results table in 202.6 CPU-minutes, and earlier runs of the same simulations took 194 (commit
+7e187a1) and 214 (commit 5bc21f9), so the budget is met or missed within the spread between runs. In the
+last run the 40 detector runs on the extracted layout took 66 CPU-minutes, frontend_skew 33, whole_window
+31 (the longest single run, about 15 minutes), whole_run 17, model_trim 15, comp_offset 9, the logic flow
+7, startup 5, settle 5 and detector_offset 5. The whole-circuit, skew, comparator and
 start-up benches run KLU at reltol 1e-3 except where a row needs 1e-4 (the skew bench's level cases), each
 checked against its own figures. The detector deck also runs a truncation tolerance of 20, which kept every
 count at 21 to 25% less CPU. The same tolerance stopped runs in the comparator and whole-window decks and is
