@@ -176,7 +176,6 @@ def detector_runs(root, header, netlist, folder, geometry):
                          ["loop_dc_db"])
     values["detector_loop_gain"] = 10 ** (loop["loop_dc_db"] / 20)
     spice_run.run(block_deck(root, "detector_offset", header, netlist, folder), folder, "block_detector_offset", [])
-    # the model needs the offset's sign, which offset_uv, the row's figure, leaves out
     # The model leaks its own integrator and decides at the measured threshold, so it takes the constant
     # part of the offset, without the leak at the level where the bench's loop held the integrator.
     offset = spice_run.post(DETECTOR_OFFSET_SCRIPT, folder, root, "block_detector_offset_post",

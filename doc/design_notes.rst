@@ -899,7 +899,7 @@ wide bracket. The offset after the swap changed from +653, -61, +183 and +1313 u
 The shields raise the area from 28,660 to 34,022 um2.
 
 This layout is taken out again, and the detector is drawn as before. In a run of ``.ci/run`` on commit
-30ec4f4 it moved the front-end skew at ss_1v08_0c from 6.5, 0.6 and 2.3 ps to -10.2, -11.2 and -13.1 ps
+30ec4f4 (schematic front end with the extracted detector) it moved the front-end skew at ss_1v08_0c from 6.5, 0.6 and 2.3 ps to -10.2, -11.2 and -13.1 ps
 (full scale, 0.3 V and 0.9 V per side, the detector now sampling first), so frontend_skew and
 frontend_skew_levels were missed there. Its top plate and residue and DAC plates carry 4 to 8 fF more
 wiring. The bootstrap scale cannot take it back, since at 0.86 every corner moved further and the 0.3 V

@@ -13,8 +13,8 @@ the sub-ADC compares that sample with its two thresholds, the swap bit is
 S = PN·D for D = ±1 and +1 for D = 0, and the residue follows the exact flip-around ratio. With S = +1, C2
 is in feedback and the residue is (1 + C1/C2)·Vin - (C1/C2)·D·Vref, which is 2·Vin - D·Vref +
 δ·(Vin - D·Vref) to first order. The OTA's finite loop gain and its settling scale the residue, the
-amplify phase adds its own noise at twice its input-referred value, and the output clips at the
-specification's swing.
+output clips at the specification's swing, and the amplify phase adds its own noise at twice its
+input-referred value.
 
 The detector takes its own sample of the input, later than C1 and C2 by the measured skew, and forms
 Vres - 2·Vin + D·Vref on its 300 fF units, each with its own mismatch draw (1% over the square root of

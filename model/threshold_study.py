@@ -27,7 +27,10 @@ def main(argv=None):
     parser.add_argument("--offset-after-uv", type=float,
                         help="replaces the figure's detector offset after the PN swap, in uV per cycle")
     parser.add_argument("--detector-loop-gain", type=float,
-                        help="replaces the figure's loop gain of the detector integrator (linear)")
+                        help="replaces the figure's loop gain of the detector integrator (linear), and with it "
+                             "the measured leak")
+    parser.add_argument("--comparator-threshold-mv", type=float,
+                        help="replaces the figure's threshold of the detector's comparator, in mV")
     args = parser.parse_args(argv)
     with open(args.figures) as handle:
         values = json.load(handle)
@@ -35,11 +38,15 @@ def main(argv=None):
         values["offset_after"] = 1e-6 * args.offset_after_uv
     if args.detector_loop_gain is not None:
         values["detector_loop_gain"] = args.detector_loop_gain
+        values.pop("detector_leak", None)
+    if args.comparator_threshold_mv is not None:
+        values["comparator_threshold"] = 1e-3 * args.comparator_threshold_mv
     stage = model.Stage(**values)
     logic = model.read_logic(args.rtl)
     thresholds = [int(value) for value in args.thresholds.split(",")]
-    print(f"offset after the swap {1e6 * stage.offset_after:.4g} uV, detector loop gain "
-          f"{stage.detector_loop_gain:.4g}, skew {1e12 * stage.skew:.3g} ps, {args.seeds} seeds, both starts")
+    print(f"offset after the swap {1e6 * stage.offset_after:.4g} uV, leak {100 * stage.integrator_leak:.4g}% "
+          f"per cycle, comparator threshold {1e3 * stage.comparator_threshold:.4g} mV, skew "
+          f"{1e12 * stage.skew:.3g} ps, {args.seeds} seeds, both starts")
     print("| Threshold | Worst residual (%) | Median residual (%) | Conversions to 0.02% |")
     print("|---|---|---|---|")
     for threshold, worst, median, reached in study(stage, logic, thresholds, tuple(range(1, args.seeds + 1))):

@@ -276,3 +276,16 @@ def test_range_mode_without_a_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     with pytest.raises(RuntimeError, match="SIGNOFF_NETLIST"):
         model_trim.main(["--range"])
+
+
+def test_threshold_study_loop_gain_replaces_the_measured_leak(tmp_path, capsys):
+    import threshold_study
+    values = json.loads((CASES / "model_figures.json").read_text())
+    values["detector_leak"] = 0.02
+    figures = tmp_path / "figures.json"
+    figures.write_text(json.dumps(values))
+    threshold_study.main([str(figures), "--rtl", str(CASES / "titrim_ctrl_thresholds.sv"), "--thresholds", "32",
+                          "--seeds", "1", "--detector-loop-gain", "999", "--comparator-threshold-mv", "-5"])
+    heading = capsys.readouterr().out.splitlines()[0]
+    assert "leak 0.1% per cycle" in heading
+    assert "threshold -5 mV" in heading
