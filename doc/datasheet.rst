@@ -128,8 +128,8 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 3b11ee6 (the run of
-333a5aa gave the same table). Every
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 3b11ee6 (the runs of
+333a5aa and df49987 gave the same table). Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
 extracted layout (capacitance only) is simulated in its own benches (detector, detector_offset,
 frontend_skew) and in the model's block runs. The whole-circuit benches (whole_run, whole_window, startup and
@@ -271,13 +271,13 @@ CPU cost of CI
 --------------
 
 ``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice and the command benches'
-own records. Its last run, in a fresh clone of commit 333a5aa, took 199.3 CPU-minutes in all (196.8 in
-the benches) and 1,717 s on 8 cores, against a budget of 200 CPU-minutes. The run of commit 3b11ee6 gave
-the same results table in 202.6 CPU-minutes, and earlier runs of the same simulations took 194 (commit
-7e187a1) and 214 (commit 5bc21f9), so the budget is met or missed within the spread between runs. In the
-last run the 40 detector runs on the extracted layout took 66 CPU-minutes, frontend_skew 33, whole_window
-31 (the longest single run, about 15 minutes), whole_run 17, model_trim 15, comp_offset 9, the logic flow
-7, startup 5, settle 5 and detector_offset 5. The whole-circuit, skew, comparator and
+own records. Its last run, in a fresh clone of commit df49987 with an empty HOME, took 176.3 CPU-minutes in
+all (174.0 in the benches) and 1,512 s on 8 cores, against a budget of 200 CPU-minutes, with the same
+results table as the run of 3b11ee6. Runs of the same simulations on a busier machine took 194 (commit
+7e187a1), 214 (5bc21f9), 202.6 (3b11ee6) and 199.3 CPU-minutes (333a5aa), so the margin depends on the
+load. In the last run the 40 detector runs on the extracted layout took 64 CPU-minutes, frontend_skew 27,
+whole_window 26 (the longest single run, about 13 minutes), whole_run 14, model_trim 12, comp_offset 8,
+the logic flow 5, settle 5, startup 4 and detector_offset 4. The whole-circuit, skew, comparator and
 start-up benches run KLU at reltol 1e-3 except where a row needs 1e-4 (the skew bench's level cases), each
 checked against its own figures. The detector deck also runs a truncation tolerance of 20, which kept every
 count at 21 to 25% less CPU. The same tolerance stopped runs in the comparator and whole-window decks and is

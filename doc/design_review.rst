@@ -258,6 +258,6 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
        bench, a truncation tolerance (trtol) of 20 in the detector bench and
        KLU in the start-up bench, each checked against its own figures, and the logic flow on two threads.
      - ``.ci/run`` prints each bench's CPU time and the total: 194 CPU-minutes in the run of commit
-       7e187a1, 214 in that of 5bc21f9, 202.6 in that of 3b11ee6 and 199.3 in that of 333a5aa, so the
-       budget is met or missed within the spread between runs. The 40 detector runs on the extracted
+       7e187a1, 214 in that of 5bc21f9, 202.6 in that of 3b11ee6, 199.3 in that of 333a5aa and 176.3 in
+       that of df49987 on a quiet machine, so the margin depends on the machine's load. The 40 detector runs on the extracted
        layout take 66 to 85 of them.
