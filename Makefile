@@ -89,7 +89,7 @@ plots: layout-plot
 	$(PYTHON) doc/plots/plot_settle.py $(RUNS)/settle/tt_1v20_27c doc/plots/settle_tt.png \
 		"settle, tt_1v20_27c, schematic: residue error over each amplify phase"
 	$(PYTHON) doc/plots/plot_whole_run.py $(RUNS)/whole_run/tt_1v20_27c/whole_run.txt doc/plots/whole_run_tt.png \
-		"whole_run, tt_1v20_27c, schematic"
+		"whole_run, tt_1v20_27c, schematic, detector extracted"
 	$(PYTHON) doc/plots/plot_model_agree.py $(RUNS)/model_agree/tt_1v20_27c/model_agree_curves.txt \
 		doc/plots/model_agree_tt.png "model_agree, tt_1v20_27c, extracted detector against the model"
 	$(PYTHON) doc/plots/plot_trim_convergence.py $(RUNS)/model_trim/tt_1v20_27c doc/plots/trim_convergence_tt.png \

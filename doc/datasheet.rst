@@ -128,18 +128,23 @@ from the ``frontend_skew`` bench (``signoff sim``, schematic, full-scale case).
 Results
 -------
 
-All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit 3b11ee6 (the runs of
-333a5aa and df49987 gave the same table). Every
+All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of commit a58b161. Every
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
 extracted layout (capacitance only) is simulated in its own benches (detector, detector_offset,
-frontend_skew) and in the model's block runs. The whole-circuit benches (whole_run, whole_window, startup and
-the two cases below) simulate its schematic, because they list the top level ``titrim``, and a listed parent
-hides its child's layout. The model rows come from the
+frontend_skew), in the whole-circuit benches (whole_run and whole_window) and in the model's block runs.
+The whole-circuit fixture includes the top level ``titrim`` rather than listing it as a cell, because a
+listed parent would bring its detector's schematic. The start-up bench holds no detector, only capacitors
+for its loads on the input and the outputs. The model rows come from the
 numpy model with each corner's block runs. The table has one line for each row of ``signoff/titrim.toml``
 and its locked part, and gives the worst figure over the row's corners, mismatch samples and cases, where
 it was taken, and where the figure comes from. ``make results-table`` writes it from the run's folders.
 Each missed row stands in ``signoff/pending`` with its cause, and ``doc/design_notes.rst`` tells what was
 tried.
+
+main_window is missed with the drawn detector. Its 32-cycle window steps the code from 32 to 33, toward the
+match, but from 96 to 97, away from it. With the detector's schematic the same window stepped from 96 to 95
+(sign-off run of commit 3b11ee6). The drawn detector's offset after the PN swap outweighs the ratio error of
+one short window, as detector_short_window shows in the detector's own bench.
 
 .. include:: results_table.rst
 
@@ -151,7 +156,7 @@ and release booster, which are not drawn yet.
 
 The whole-circuit residue error takes the input at an aperture delay fitted from the p1e edge, -0.26 to
 -0.38 ns over the corners, which is a shift of the sampling clock and not an error. Taken at the p1e edge
-itself, the same runs read 2.07 mV at tt, 2.77 mV at ss_1v08_0c, 2.71 mV at ss_1v08_85c and 1.91 mV at
+itself, the same runs read 2.11 mV at tt, 2.82 mV at ss_1v08_0c, 2.76 mV at ss_1v08_85c and 1.95 mV at
 ff_1v32_85c (``benches/residue_error.py`` without ``--fit-delay`` on the sign-off run's data).
 
 Curves
@@ -236,10 +241,10 @@ Whole-circuit cases
 -------------------
 
 Two more 32-cycle trim windows of the whole circuit run outside CI, each from trim code 32, because each is a
-40-cycle run of the whole stage. ``make cases`` runs both at tt_1v20_27c on the schematic, the detector's
-too, as in the other whole-circuit benches (``cases/titrim_cases.toml``), and ``benches/case_window.py``
-reads them. The figures below come
-from that run on commit 84aba2a.
+40-cycle run of the whole stage. ``make cases`` runs both at tt_1v20_27c (``cases/titrim_cases.toml``), and
+``benches/case_window.py`` reads them. The figures below come from that run on commit 84aba2a, which
+simulated the detector's schematic. The cases now use the whole-circuit fixture with the extracted detector,
+and ``make cases`` has not been run on it.
 
 .. list-table::
    :header-rows: 1
@@ -271,13 +276,13 @@ CPU cost of CI
 --------------
 
 ``.ci/run`` prints the CPU time of every bench from a timed pass-through of ngspice and the command benches'
-own records. Its last run, in a fresh clone of commit df49987 with an empty HOME, took 176.3 CPU-minutes in
-all (174.0 in the benches) and 1,512 s on 8 cores, against a budget of 200 CPU-minutes, with the same
-results table as the run of 3b11ee6. Runs of the same simulations on a busier machine took 194 (commit
-7e187a1), 214 (5bc21f9), 202.6 (3b11ee6) and 199.3 CPU-minutes (333a5aa), so the margin depends on the
-load. In the last run the 40 detector runs on the extracted layout took 64 CPU-minutes, frontend_skew 27,
-whole_window 26 (the longest single run, about 13 minutes), whole_run 14, model_trim 12, comp_offset 8,
-the logic flow 5, settle 5, startup 4 and detector_offset 4. The whole-circuit, skew, comparator and
+own records. Its last run, in a fresh clone of commit a58b161 with an empty HOME, took 142.4 CPU-minutes in
+all (140.3 in the benches) and 1,256 s on 8 cores, against a budget of 200 CPU-minutes. Earlier runs,
+with the detector's schematic in the whole-circuit benches, took 176.3 (df49987) to 214 CPU-minutes
+(5bc21f9) for nearly the same simulations, so the margin depends on the machine's load. In the last
+run the 40 detector runs on the extracted layout took 48 CPU-minutes, whole_window 23 (the longest single
+run, about 11.5 minutes), frontend_skew 22, whole_run 13, model_trim 10, comp_offset 7, the logic flow 5,
+settle 4, startup 4 and detector_offset 3. The whole-circuit, skew, comparator and
 start-up benches run KLU at reltol 1e-3 except where a row needs 1e-4 (the skew bench's level cases), each
 checked against its own figures. The detector deck also runs a truncation tolerance of 20, which kept every
 count at 21 to 25% less CPU. The same tolerance stopped runs in the comparator and whole-window decks and is

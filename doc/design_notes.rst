@@ -861,12 +861,19 @@ Whole-circuit benches simulated the detector's schematic
 --------------------------------------------------------
 
 The datasheet and README said that every bench holding the detector simulated its extracted layout. The
-netlists of the sign-off run of commit 5bc21f9 show otherwise for whole_run, whole_window and startup, and
-for the two whole-circuit cases: their decks instantiate the top level ``titrim``, which the configuration
-lists as a cell, and a listed parent brings its children's schematics with it. Only the detector's own
-benches (detector, detector_offset, frontend_skew) and the model's block runs hold its extraction, which
-``doc/results_table.py`` now reads off each run's netlist. The documents say so. Simulating the extraction
-in the whole circuit too would take ``titrim`` off the cell list and an ``.include`` of it in those decks.
+netlists of the sign-off run of commit 5bc21f9 showed otherwise for whole_run, whole_window and the two
+whole-circuit cases. Their fixture instantiated the top level ``titrim``, which the configuration listed as
+a cell, and a listed parent brings its children's schematics with it. So main_window passed from codes 32
+and 96 on a detector without its layout's offset.
+
+The fix takes ``titrim`` off the cell list and has ``benches/whole_fixture.inc`` include
+``cells/titrim.spice``, so the configuration supplies the detector's extraction. In the sign-off run of
+commit a58b161 the window from code 96 then stepped to 97, away from the match, where the schematic had
+stepped it to 95 (run of commit 3b11ee6). From code 32 both step to 33. The drawn detector's offset after
+the PN swap outweighs the ratio error of one 32-cycle window, as detector_short_window already showed, so
+main_window stands in the pending list with that cause. whole_run still meets main_run at every corner
+with the extraction (0.59 mV worst, at ff_1v32_85c). The start-up bench is unchanged, since it holds no
+detector, only capacitors for its loads.
 
 Model agreement ran a drifted copy of the detector bench
 --------------------------------------------------------

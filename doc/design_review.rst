@@ -169,8 +169,8 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
      - The rows frontend_skew, frontend_skew_levels and frontend_skew_mismatch (bench frontend_skew), and
        main_window. With the detector's bootstraps at scale 0.79, centred on its extracted layout, the skew
        rows read within 10 ps at every corner and level and in the mismatch samples. The near-Nyquist
-       whole-circuit window (``make cases``) steps toward the match, with the detector's per-cycle input at
-       most 0.18 of its feedback step.
+       whole-circuit window (``make cases`` on the detector's schematic) steps toward the match, with the
+       detector's per-cycle input at most 0.18 of its feedback step.
    * - 11
      - The MDAC's own tracking lag followed the input level
      - The transmission gates after the shared bootstrap gave 0.1 to 1.65 ns of lag at ss_1v08_0c.
@@ -258,6 +258,12 @@ reviewed once more. Findings 10 to 21 continue the numbering of the plan's own r
        bench, a truncation tolerance (trtol) of 20 in the detector bench and
        KLU in the start-up bench, each checked against its own figures, and the logic flow on two threads.
      - ``.ci/run`` prints each bench's CPU time and the total: 194 CPU-minutes in the run of commit
-       7e187a1, 214 in that of 5bc21f9, 202.6 in that of 3b11ee6, 199.3 in that of 333a5aa and 176.3 in
-       that of df49987 on a quiet machine, so the margin depends on the machine's load. The 40 detector runs on the extracted
-       layout take 66 to 85 of them.
+       7e187a1, 214 in that of 5bc21f9, 202.6 in that of 3b11ee6, 199.3 in that of 333a5aa, 176.3 in
+       that of df49987 and 142.4 in that of a58b161, so the margin depends on the machine's load. The 40
+       detector runs on the extracted layout take 48 to 85 of them.
+   * - 22
+     - Whole-circuit benches simulated the detector's schematic
+     - Once extracted, the window from code 96 steps to 97.
+     - main_window missed
+     - The fixture includes ``titrim``, which the configuration no longer lists.
+     - whole_window, still missed (pending ``main_window``).

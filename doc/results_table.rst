@@ -1,4 +1,4 @@
-.. Written by doc/results_table.py from the sign-off run of .ci/run in a fresh clone of commit 3b11ee6; run it again rather than editing this file.
+.. Written by doc/results_table.py from the sign-off run of .ci/run in a fresh clone of commit a58b161; run it again rather than editing this file.
 
 .. list-table::
    :header-rows: 1
@@ -75,9 +75,9 @@
      - missed on the schematic (stretch)
    * - power
      - at most 2.4 mW
-     - 1.8448 mW
-     - tt_1v20_27c trim_start=32
-     - schematic
+     - 1.8501 mW
+     - tt_1v20_27c trim_start=96
+     - schematic, detector extracted
      - whole_window
      - met on the schematic
    * - model_agree
@@ -89,16 +89,16 @@
      - missed on the schematic
    * - main_window
      - 1
-     - 1
-     - tt_1v20_27c trim_start=32
-     - schematic
+     - 0
+     - tt_1v20_27c trim_start=96
+     - schematic, detector extracted
      - whole_window
-     - met on the schematic
+     - missed on the schematic
    * - main_run
      - at most 1.2 mV
-     - 0.60133 mV
+     - 0.59404 mV
      - ff_1v32_85c
-     - schematic
+     - schematic, detector extracted
      - whole_run
      - met on the schematic
    * - cmfb_pm

@@ -28,33 +28,34 @@ are too long for transistors, with every parameter taken from block runs at the 
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit 3b11ee6
+The figures come from the sign-off run that `.ci/run` made in a fresh clone of commit a58b161
 (`signoff run` on both configurations). Every block is simulated from its schematic with estimated wire
-loads. The polarity detector's extracted layout is simulated in its own benches (detector, detector_offset,
-frontend_skew) and in the model's block runs. The whole-circuit benches use its schematic, because they
-list the top level `titrim`, which hides its child's layout. The model rows come from the numpy model with
-each corner's block runs. The worst value is taken over the row's corners,
-mismatch samples and cases. No row has been signed off, and the design is open. The
-[datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` every miss with its cause.
+loads, except the polarity detector, whose extracted layout is simulated in its own benches (detector,
+detector_offset, frontend_skew), in the whole-circuit benches (whole_run, whole_window) and in the model's
+block runs. The model rows come from the numpy model with each corner's block runs. The worst value is
+taken over the row's corners, mismatch samples and cases. No row has been signed off, and the design is
+open. The [datasheet](doc/datasheet.rst) gives every row, and `signoff/pending` every miss with its cause.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | Residue settling in 45 ns (settle) | at most 0.01 % | 0.0023 % (ff_1v32_85c) | met |
 | OTA gain, phase margin, gain out to 0.3 V per side | 80 dB, 60 deg, 80 dB | 81.8 dB, 80.3 deg, 80.2 dB | met |
 | Front-end skew, full scale, levels, mismatch (project rows) | at most 10 ps | 6.5, 9.6, 6.6 ps | met |
-| Whole circuit, one 32-cycle window steps toward the match (main_window) | 1 | 1 from codes 32 and 96 (tt) | met |
-| Whole circuit, residue error over a full-scale input (main_run) | at most 1.2 mV | 0.60 mV (ff_1v32_85c) | met |
-| Power at typical | at most 2.4 mW | 1.84 mW | met |
+| Whole circuit, residue error over a full-scale input (main_run) | at most 1.2 mV | 0.59 mV (ff_1v32_85c) | met |
+| Power at typical | at most 2.4 mW | 1.85 mW | met |
+| Whole circuit, one 32-cycle window steps toward the match (main_window) | 1 | 0 from code 96, which steps away to 97 (tt) | missed |
 | Detector sign, 16 steps in 128 cycles with 10 mV offset (detector_sign) | 1 | wrong in 14 of 32 runs | missed |
 | Detector offset after the PN swap (drawn detector's own rows) | at most 5 uV | 1313 uV (ff_1v32_85c) | missed |
 | Input-referred noise at 85 C (.noise estimate) | at most 100 uV | 121 uV (ss corners) | missed |
 | Trim residual after 400,000 conversions (model) | at most 0.02 % | 1.14 % (ff_1v32_85c) | missed |
 | Model against the extracted detector (model_agree) | at most 10 % | 28 % | missed |
 
-The trim rows follow from the detector's offset after the PN swap, which is hundreds of times its budget.
-We traced it to the integrator's leak through a 49 dB amplifier while the loop holds it near the drawn
-comparator's threshold of about -68 mV, and to switch charge on the integrator's swap nodes that is not
-chopped. `doc/design_notes.rst` records what was tried.
+The trim rows and main_window follow from the detector's offset after the PN swap, which is hundreds of
+times its budget. We traced it to the integrator's leak through a 49 dB amplifier while the loop holds it
+near the drawn comparator's threshold of about -68 mV, and to switch charge on the integrator's swap nodes
+that is not chopped. In the whole circuit this offset outweighs the ratio error of one 32-cycle window, and
+both windows step the code up, toward the match from code 32 and away from it from code 96.
+`doc/design_notes.rst` records what was tried.
 
 ![whole_run at tt](doc/plots/whole_run_tt.png)
 
