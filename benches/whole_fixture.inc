@@ -68,7 +68,7 @@ athermb [~dt0 ~dt1 ~dt2 ~dt3 ~dt4 ~dt5 ~dt6 ~dt7 ~dt8 ~dt9 ~dt10 ~dt11 ~dt12 ~dt
 + tb64 tb65 tb66 tb67 tb68 tb69 tb70 tb71 tb72 tb73 tb74 tb75 tb76 tb77 tb78 tb79 tb80 tb81 tb82 tb83 tb84 tb85 tb86 tb87 tb88 tb89 tb90 tb91 tb92 tb93 tb94 tb95 tb96 tb97 tb98 tb99 tb100 tb101 tb102 tb103 tb104 tb105 tb106 tb107 tb108 tb109 tb110 tb111 tb112 tb113 tb114 tb115 tb116 tb117 tb118 tb119 tb120 tb121 tb122 tb123 tb124 tb125 tb126] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* the stage, included here so that its detector is the extracted one that the configuration supplies
+* the stage, included rather than listed so that its detector is the extraction
 .include $ROOT/cells/titrim.spice
 xdut vinp vinn voutp voutn ref_p ref_n common ibias clk pn win_start
 + d_hi d_lo ovr det_bit

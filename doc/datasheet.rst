@@ -132,19 +132,16 @@ All figures come from the sign-off run that ``.ci/run`` made in a fresh clone of
 block is simulated from its schematic with estimated wire loads, except the polarity detector, whose
 extracted layout (capacitance only) is simulated in its own benches (detector, detector_offset,
 frontend_skew), in the whole-circuit benches (whole_run and whole_window) and in the model's block runs.
-The whole-circuit fixture includes the top level ``titrim`` rather than listing it as a cell, because a
-listed parent would bring its detector's schematic. The start-up bench holds no detector, only capacitors
-for its loads on the input and the outputs. The model rows come from the
-numpy model with each corner's block runs. The table has one line for each row of ``signoff/titrim.toml``
-and its locked part, and gives the worst figure over the row's corners, mismatch samples and cases, where
-it was taken, and where the figure comes from. ``make results-table`` writes it from the run's folders.
+The start-up bench holds no detector, only capacitors for its loads on the input and the outputs. The model
+rows come from the numpy model with each corner's block runs. The table has one line for each row of
+``signoff/titrim.toml`` and its locked part, and gives the worst figure over the row's corners, mismatch
+samples and cases, where it was taken, and where the figure comes from. ``make results-table`` writes it from the run's folders.
 Each missed row stands in ``signoff/pending`` with its cause, and ``doc/design_notes.rst`` tells what was
 tried.
 
 main_window is missed with the drawn detector. Its 32-cycle window steps the code from 32 to 33, toward the
-match, but from 96 to 97, away from it. With the detector's schematic the same window stepped from 96 to 95
-(sign-off run of commit 3b11ee6). The drawn detector's offset after the PN swap outweighs the ratio error of
-one short window, as detector_short_window shows in the detector's own bench.
+match, but from 96 to 97, away from it, because the detector's offset after the PN swap outweighs the ratio
+error of one short window.
 
 .. include:: results_table.rst
 
